@@ -1,0 +1,49 @@
+nespeak equivalent noise charge from .noise
+.param vth_offset=0.02
+.include fixture.inc
+
+* a 1 fC hit at 5 us for the pulse gain, and a test current for the leakage's transfer
+vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m)
+itest 0 in dc 0 ac 0
+
+vclk clk 0 0
+vrst rst_n 0 {vdd}
+vack ack 0 0
+xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
+chold hold 0 10p
+cready ready 0 5p
+cpileup pileup 0 5p
+
+.include ../spice/channel.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* pulse gain
+tran 5n 12u 0 10n
+meas tran baseline avg v(xdut.sh_out) from=4u to=4.95u
+meas tran top max v(xdut.sh_out) from=5u to=10u
+let volts_per_coulomb = (top - baseline) / 1e-15
+echo "volts_per_coulomb = $&volts_per_coulomb"
+
+* with the detector's 1 nA
+op
+let leakage = -@ddet[id]
+echo "leakage_a = $&leakage"
+noise v(xdut.sh_out) vinj dec 20 100 100meg
+wrdata noise_leakage.txt onoise_spectrum
+
+* transfer from the detector node
+alter @itest[acmag] = 1
+ac dec 20 100 100meg
+wrdata transimpedance.txt v(xdut.sh_out)
+alter @itest[acmag] = 0
+
+* without leakage
+altermod detector is = 1e-21
+op
+noise v(xdut.sh_out) vinj dec 20 100 100meg
+wrdata noise_no_leakage.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,26 @@
+nespeak idle power with the clock running
+.param vth_offset=0.02
+.include fixture.inc
+
+vinj inj_source 0 0
+vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 0.5u 0 0.502u {vdd})
+rrst rst_source rst_n 100
+vack ack 0 0
+xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
+chold hold 0 10p
+cready ready 0 5p
+cpileup pileup 0 5p
+
+.include ../spice/channel.spice
+
+.control
+tran 1n 8u 0 5n
+meas tran analog avg i(vdd) from=3u to=8u
+meas tran digital avg i(vdvdd) from=3u to=8u
+meas tran armed find v(xdut.bleed_en) at=8u
+let power_uw = -(analog + digital) * v(vdd)[0] * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

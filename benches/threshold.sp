@@ -1,0 +1,26 @@
+nespeak small hit against a raised threshold
+.param vth_offset=0.025
+.include fixture.inc
+.include microcontroller.inc
+
+* 0.75 fC at 3 us
+vinj inj_source 0 pwl(0 0 3u 0 3.002u 15m)
+
+vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+rclk clk_source clk 100
+vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
+rrst rst_source rst_n 100
+xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
+chold hold 0 10p
+cready ready 0 5p
+cpileup pileup 0 5p
+
+.include ../spice/channel.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 8u 0 5n
+wrdata threshold.txt v(ready) v(vdd) v(inj_source)
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the specification, the plan and the locked limits. They worked each case by hand from the kit's model files and ran no simulation. A second reading of the plan and the specification, also without simulation, added the cases C1 to C3. Each finding below carries its failing case, its severity, the fix that the design took, and the row, bench or test that covers it. A pending key means that the covering part is not built yet, and the key stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 16 fC hit at tt needs the shaper's output integrator to move 0.64 V at up to 1.5 V/us. A 2 uA integrator into 9.3 pF slews at 0.22 V/us and saturates near 0.3 V.
+     - blocks the design
+     - Transconductors that see the full swing are degenerated with res_high_po and sized to slew 1.5 V/us, within a 10 uA shaper budget.
+     - rows ``gain`` (the gain bench sends 1, 4 and 16 fC) and ``function``
+   * - R2
+     - The peak_core loop gain follows the charging PMOS current, from 15 nS at the 0.5 nA bleed to 115 uS at 3 uA. A loop given 45 deg at idle has about 1 deg while tracking at ss_cold.
+     - misses a row
+     - The loop is compensated at the 3 uA point, and its margin is judged at both points.
+     - row ``stability_peak`` (stability bench, bleed alone and a 3 uA sink), row ``held_peak``
+   * - R3
+     - A 4 uA class-A buffer slews 0.4 V/us into 10 pF, so at ss_cold the hold pin is 0.14 V short of a 16 fC peak when ready rises.
+     - costs margin
+     - hold_buffer is class AB, 4 uA quiescent, at least 1.5 V/us into 10 pF. The benches read the pin when ready rises.
+     - rows ``function`` and ``held_peak`` (read at the threshold crossing plus 14 cycles)
+   * - R4
+     - An ngspice current source is noiseless, so the 89 e- shot term of the 1 nA leakage drops out and ENC reads low.
+     - costs margin
+     - The detector is a diode with 5 pF and a 1 nA saturation current at every temperature, so .noise carries 2qI.
+     - rows ``enc`` and ``noise_trigger``; the noise bench's goal ``shot_ratio`` at least 1 (ENC with leakage exceeds ENC without it by at least the computed shot term, in quadrature)
+   * - R5
+     - A microcontroller that holds ack high for 3 us sees the next hit's ready for one cycle before the still-high ack clears it.
+     - blocks the design
+     - A four-phase handshake: ready only with ack low, re-arm only after disc and ack are low for 4 cycles.
+     - channel bench (four-phase microcontroller); ``nespeak:spec:logic_bench`` for the listed ack cases
+   * - R6
+     - rst_n pulsed in ready after a 16 fC hit leaves 640 mV on the hold, and at power-up the hold charges while the baseline settles.
+     - blocks the design
+     - A reset state with hold_reset closed and the bleed off, left only as after an acknowledge.
+     - channel bench starting in reset; ``nespeak:spec:logic_reset`` and ``nespeak:spec:logic_bench``
+   * - R7
+     - A 20 nS current-division OTA clips at 1 to 1.7 nA and needs 12 to 16 ms to slew 20 pF from a rail. Degeneration instead gives an offset of 19 to 48 mV at three sigma.
+     - misses a row
+     - Current division near 50 nS, clipping near 0.2 V, devices near 70 um2, and the division bypassed while rst_n is low.
+     - rows ``startup`` (from either rail) and ``noise_trigger``; ``nespeak:spec:baseline_shift``
+   * - R8
+     - At 20k hits/s a 16 fC hit during another hit's wait is held as the first hit's peak and never counted.
+     - silent data error
+     - A pileup output, set by a disc edge in wait or ready and cleared on re-arm.
+     - ``nespeak:spec:logic_bench`` (pile-up case), ``nespeak:spec:baseline_shift`` (rate run)
+   * - R9
+     - Cf moves +14.9% at cap high and -12.2% at cap low, so the gain corners sit at 34.6 and 45.1 mV/fC with 2% left for every other term.
+     - misses a row
+     - Nominal gain centred near 39.4 mV/fC, and every other term held within 1.5%.
+     - row ``gain`` at every corner
+   * - R10
+     - The kit's pfet_01v8 white noise is 1.45 times 2qI/gm2 and the reset divider carries the 1 nA, so 20 uA gives 305 e- at 85 C. The trigger level needs f0 near 500 kHz, not 300 kHz.
+     - costs margin
+     - Input device near 22 uA, and f0 taken from the .noise spectrum.
+     - rows ``enc`` and ``enc_stretch`` at ff_hot; ``noise_trigger`` (f0 computed from the spectrum)
+   * - R11
+     - 10 MOhm across the bench's 1 uA source gives 1.12 uA, and an ungated sequencer draws 4.5 uA.
+     - costs margin
+     - 100 MOhm across the bench source, and a kit clock-gate cell so that only the synchronisers run in idle.
+     - row ``power``
+   * - C1
+     - The benches' detector diode ran from in to vss, so 1 nA flowed out of in, while the real detector's anode is on in and its leakage flows in. A reset divider built for the bench's direction would cut off with the real detector.
+     - costs margin
+     - Every bench puts the diode's anode on in and its cathode on a detector bias at vdd. The csa reset and the shaper's pole-zero divider are designed for leakage into in.
+     - every bench that contains the csa (benches/fixture.inc)
+   * - C2
+     - At ss_cold a 0.75 fC hit peaks 5.9 mV above the threshold. Three sigma of combined offset (5 mV) leaves 0.9 mV of overdrive, at which the discriminator may never switch, and no row sees it.
+     - misses a row
+     - A bench sends the 0.75 fC hit with vth raised by 5 mV at every corner, held to 3 us.
+     - row ``ready_small_offset`` (threshold bench) of the project's own configuration
+   * - C3
+     - The channel bench sent the small hit first and judged only the large one, so a reset switch too weak to clear the hold, or a charging loop that drives against it, left a residue that no row saw.
+     - misses a row
+     - The channel bench sends 16 fC first and 0.75 fC just after re-arm. The peak bench sends its charges large before small.
+     - row ``held_small_after_large`` of the project's own configuration, row ``held_peak``

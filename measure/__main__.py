@@ -1,0 +1,187 @@
+"""Figures of one bench run, from the tables and log that its deck left in its run folder."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import spectrum, waveform
+from .table import MeasureError, column, read
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def logged(folder, *names):
+    """Values that the deck printed as `name = number` in run.log; each must be there once."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    values = []
+    for name in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\b", text)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {name} is printed {len(found)} times, not once")
+        values.append(float(found[0]))
+    return values
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def noise(folder):
+    volts_per_coulomb, leakage = logged(folder, "volts_per_coulomb", "leakage_a")
+    with_leakage = read(folder / "noise_leakage.txt")
+    without = read(folder / "noise_no_leakage.txt")
+    transfer = read(folder / "transimpedance.txt")
+
+    enc = spectrum.enc(column(with_leakage, "frequency"), column(with_leakage, "onoise_spectrum"), volts_per_coulomb)
+    enc_quiet = spectrum.enc(column(without, "frequency"), column(without, "onoise_spectrum"), volts_per_coulomb)
+    shot_density = np.sqrt(2 * spectrum.ELECTRON * leakage) * np.abs(column(transfer, "v(xdut.sh_out)"))
+    shot = spectrum.enc(column(transfer, "frequency"), shot_density, volts_per_coulomb)
+
+    report("enc_e", enc)
+    report("enc_no_leakage_e", enc_quiet)
+    report("shot_e", shot)
+    report("shot_ratio", (enc**2 - enc_quiet**2) / shot**2)
+
+
+def trigger(folder):
+    nominal, fired = logged(folder, "vth_nominal", "vth_fired")
+    table = read(folder / "noise_trigger.txt")
+    frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
+    level = spectrum.rice_level(frequency, density, rate=1.0)
+    threshold = nominal - fired
+
+    report("f0_khz", spectrum.crossing_rate(frequency, density) / 1e3)
+    report("sigma_mv", spectrum.rms(frequency, density) * 1e3)
+    report("rice_mv", level * 1e3)
+    report("threshold_mv", threshold * 1e3)
+    report("margin_mv", (threshold - level) * 1e3)
+
+
+def _hits(table, minimum=1e-3):
+    hits = waveform.steps(column(table, "time"), column(table, "v(inj_source)"), minimum)
+    if not hits:
+        raise MeasureError("the injection source made no step")
+    return hits
+
+
+def peak(folder, read_delay, window):
+    table = read(folder / "peak.txt")
+    time, shaper, hold, threshold = (column(table, name) for name in ("time", "v(sh_out)", "v(hold)", "v(vth)"))
+    errors = []
+    for start, step in _hits(table):
+        crossing = waveform.first_crossing(time, shaper, threshold, start=start)
+        inside = (time >= start) & (time <= start + window)
+        error = waveform.value_at(time, hold, crossing + read_delay) - shaper[inside].max()
+        report(f"error_{step * 50:.2f}fc_mv".replace(".", "p"), error * 1e3)
+        errors.append(error * 1e3)
+    report("error_mv", waveform.largest_magnitude(errors))
+
+
+def droop(folder, hold_from, bleed_from, span):
+    table = read(folder / "droop.txt")
+    time, hold = column(table, "time"), column(table, "v(hold)")
+    off, on = [], []
+    for start, _ in _hits(table):
+        at = lambda offset: waveform.value_at(time, hold, start + offset)
+        off.append((at(hold_from + span) - at(hold_from)) * 1e3)
+        on.append((at(bleed_from + span) - at(bleed_from)) * 1e3)
+    for level, (still, bled) in enumerate(zip(off, on)):
+        report(f"droop_{level}_mv", still)
+        report(f"bleed_droop_{level}_mv", bled)
+    report("droop_mv", waveform.largest_magnitude(off))
+    report("bleed_droop_mv", max(on))
+
+
+def channel(folder, idle_from, idle_to):
+    table = read(folder / "channel.txt")
+    time = column(table, "time")
+    shaper, hold, ready, ack, disc = (column(table, f"v({name})") for name in ("xdut.sh_out", "hold", "ready", "ack", "xdut.disc"))
+    half = 0.5 * column(table, "v(vdd)")
+    hits = _hits(table)
+    if len(hits) != 2:
+        raise MeasureError(f"the channel bench needs two hits, not {len(hits)}")
+
+    edges = waveform.crossings(time, disc, half, rising=True, start=idle_from)
+    report("idle_edges", float(np.count_nonzero(edges < idle_to)))
+
+    clears, results = [], []
+    for start, step in hits:
+        ready_time = waveform.first_crossing(time, ready, half, start=start)
+        ack_time = waveform.first_crossing(time, ack, half, start=ready_time)
+        low_time = waveform.first_crossing(time, ready, half, rising=False, start=ack_time)
+        before = (time >= start - 1e-6) & (time < start)
+        inside = (time >= start) & (time < ready_time)
+        baseline = shaper[before].mean()
+        held = waveform.value_at(time, hold, ready_time)
+        results.append((step, ready_time - start, held - baseline, held - shaper[inside].max()))
+        clears.append(low_time - ack_time)
+
+    large = max(results, key=lambda result: result[0])
+    small = min(results, key=lambda result: result[0])
+    report("held_large_mv", large[2] * 1e3)
+    report("ready_large_us", large[1] * 1e6)
+    report("ready_small_us", small[1] * 1e6)
+    report("held_small_error_mv", small[3] * 1e3)
+    report("clear_us", max(clears) * 1e6)
+
+
+def threshold(folder):
+    table = read(folder / "threshold.txt")
+    time, ready = column(table, "time"), column(table, "v(ready)")
+    start, _ = _hits(table)[0]
+    report("ready_small_us", (waveform.first_crossing(time, ready, 0.5 * column(table, "v(vdd)"), start=start) - start) * 1e6)
+
+
+def startup(folder, band):
+    table = read(folder / "baseline.txt")
+    time = column(table, "time")
+    settle = [waveform.settling_time(time, column(table, name), band) for name in ("v(xlow.sh_out)", "v(xhigh.sh_out)")]
+    report("settle_low_ms", settle[0] * 1e3)
+    report("settle_high_ms", settle[1] * 1e3)
+    report("settle_ms", max(settle) * 1e3)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("--folder", type=Path, default=os.environ.get("SIGNOFF_DIR"))
+    commands = parser.add_subparsers(dest="bench", required=True)
+    commands.add_parser("noise")
+    commands.add_parser("trigger")
+    commands.add_parser("threshold")
+    command = commands.add_parser("peak")
+    command.add_argument("--read-delay", type=float, required=True)
+    command.add_argument("--window", type=float, required=True)
+    command = commands.add_parser("droop")
+    command.add_argument("--hold-from", type=float, required=True)
+    command.add_argument("--bleed-from", type=float, required=True)
+    command.add_argument("--span", type=float, required=True)
+    command = commands.add_parser("channel")
+    command.add_argument("--idle-from", type=float, required=True)
+    command.add_argument("--idle-to", type=float, required=True)
+    command = commands.add_parser("startup")
+    command.add_argument("--band", type=float, required=True)
+    options = vars(parser.parse_args(arguments))
+
+    folder = options.pop("folder")
+    if folder is None:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    bench = options.pop("bench")
+    try:
+        globals()[bench](Path(folder), **{key: value for key, value in options.items()})
+    except MeasureError as error:
+        print(f"measure {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
