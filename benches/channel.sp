@@ -1,6 +1,9 @@
 nespeak whole channel with the sequencer
 .param vth_offset=0.02
 .include fixture.inc
+vvth vth_source 0 {0.65 + vth_offset}
+rvth vth_source vth 1k
+cvth vth 0 100n
 .include microcontroller.inc
 
 * 16 fC at 13 us, then 0.75 fC just after the channel re-arms

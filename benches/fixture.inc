@@ -7,9 +7,6 @@ vdet vdet 0 {vdd}
 vvbl vbl_source 0 0.65
 rvbl vbl_source vbl 1k
 cvbl vbl 0 100n
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
 iref vdd ibias 1u
 rref vdd ibias 100meg
 

@@ -1,6 +1,9 @@
 nespeak conversion gain at 1, 4 and 16 fC
 .param vth_offset=0.02
 .include fixture.inc
+vvth vth_source 0 {0.65 + vth_offset}
+rvth vth_source vth 1k
+cvth vth 0 100n
 
 * hits of 1, 4 and 16 fC, 10 us apart
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m 15u 20m 15.002u 100m 25u 100m 25.002u 420m)

@@ -1,10 +1,13 @@
 nespeak equivalent noise charge from .noise
 .param vth_offset=0.02
 .include fixture.inc
+vvth vth_source 0 {0.65 + vth_offset}
+rvth vth_source vth 1k
+cvth vth 0 100n
 
-* a 1 fC hit at 5 us for the pulse gain, and a test current for the leakage's transfer
+* a 1 fC hit at 5 us for the pulse gain, and a test current at in for the transfer of the leakage
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m)
-itest 0 in dc 0 ac 0
+itest 0 in dc 0 ac 1
 
 vclk clk 0 0
 vrst rst_n 0 {vdd}
@@ -31,19 +34,19 @@ echo "volts_per_coulomb = $&volts_per_coulomb"
 op
 let leakage = -@ddet[id]
 echo "leakage_a = $&leakage"
-noise v(xdut.sh_out) vinj dec 20 100 100meg
+noise v(xdut.sh_out) itest dec 20 100 100meg
+setplot previous
 wrdata noise_leakage.txt onoise_spectrum
 
 * transfer from the detector node
-alter @itest[acmag] = 1
 ac dec 20 100 100meg
 wrdata transimpedance.txt v(xdut.sh_out)
-alter @itest[acmag] = 0
 
 * without leakage
-altermod detector is = 1e-21
+altermod detector is = 1e-15
 op
-noise v(xdut.sh_out) vinj dec 20 100 100meg
+noise v(xdut.sh_out) itest dec 20 100 100meg
+setplot previous
 wrdata noise_no_leakage.txt onoise_spectrum
 .endc
 .end

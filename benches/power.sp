@@ -1,6 +1,9 @@
 nespeak idle power with the clock running
 .param vth_offset=0.02
 .include fixture.inc
+vvth vth_source 0 {0.65 + vth_offset}
+rvth vth_source vth 1k
+cvth vth 0 100n
 
 vinj inj_source 0 0
 vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)

@@ -76,12 +76,15 @@ chold hold 0 10p
 """
 
 # the gate at which each loop is opened: (cell, device, terminal number counted from 0)
+# The baseline loop is opened between the baseline's corr output and the shaper's corr input,
+# which are ports, so it needs no device.
 BREAKS = [
     Break("csa_pm_deg", "csa", "csa", "", 1, "xcsa", FRONT),
     Break("shaper_pm_deg", "shaper", "shaper", "", 1, "xshaper", FRONT),
-    Break("peak_pm_deg", "peak at the bleed", "peak_core", "", 1, "xpeak", PEAK.replace("{sink}", "0")),
-    Break("peak_pm_deg", "peak at 3 uA", "peak_core", "", 1, "xpeak", PEAK.replace("{sink}", "3u")),
-    Break("buffer_pm_deg", "buffer", "hold_buffer", "", 1, "xbuffer", BUFFER),
+    Break("baseline_pm_deg", "baseline", "", "", 0, "", FRONT),
+    Break("peak_pm_deg", "peak at the bleed", "peak_core", "xpair_hold", 1, "xpeak", PEAK.replace("{sink}", "0")),
+    Break("peak_pm_deg", "peak at 3 uA", "peak_core", "xpair_hold", 1, "xpeak", PEAK.replace("{sink}", "3u")),
+    Break("buffer_pm_deg", "buffer", "hold_buffer", "xpair_sense", 1, "xbuffer", BUFFER),
 ]
 
 
@@ -155,7 +158,7 @@ def main():
         for number, probe in enumerate(BREAKS):
             folder = here / f"loop{number}"
             folder.mkdir(parents=True, exist_ok=True)
-            if probe.device:
+            if probe.cell:
                 copy = folder / "cells.spice"
                 copy.write_text(with_probe(text, probe.cell, probe.device, probe.terminal))
                 node, current = f"{probe.path}.stability_probe", f"i(v.{probe.path}.vstability)"

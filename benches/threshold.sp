@@ -1,6 +1,9 @@
 nespeak small hit against a raised threshold
 .param vth_offset=0.025
 .include fixture.inc
+vvth vth_source 0 {0.65 + vth_offset}
+rvth vth_source vth 1k
+cvth vth 0 100n
 .include microcontroller.inc
 
 * 0.75 fC at 3 us

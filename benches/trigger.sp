@@ -2,10 +2,15 @@ nespeak noise-trigger margin
 .param vth_offset=0.02
 .include fixture.inc
 
+* vth falls slowly from its nominal level until the discriminator fires
+vvth vth_source 0 pwl(0 {0.65 + vth_offset} 2u {0.65 + vth_offset} 82u {0.61 + vth_offset})
+rvth vth_source vth 1k
+
 vclk clk 0 0
 vrst rst_n 0 {vdd}
 vack ack 0 0
 vinj inj_source 0 0
+itest 0 in dc 0 ac 1
 xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
 chold hold 0 10p
 cready ready 0 5p
@@ -17,16 +22,15 @@ cpileup pileup 0 5p
 set wr_singlescale
 set wr_vecnames
 
-* threshold: lower vth until the discriminator fires at the settled baseline
-op
-let nominal = v(vth)
-echo "vth_nominal = $&nominal"
-dc vvth 0.72 0.60 -0.1m
+* threshold at the settled baseline
+tran 10n 82u 0 50n
+meas tran vth_nominal avg v(vth) from=0 to=1u
 let half = 0.5 * v(vdd)[0]
-meas dc vth_fired find v(vth) when v(xdut.disc)=$&half cross=1
+meas tran vth_fired find v(vth) when v(xdut.disc)=$&half rise=1 from=2u
 
 * noise at the discriminator input
-noise v(xdut.sh_out) vinj dec 20 100 100meg
+noise v(xdut.sh_out) itest dec 20 100 100meg
+setplot previous
 wrdata noise_trigger.txt onoise_spectrum
 .endc
 .end

@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+from measure import __main__ as post
+from measure.table import MeasureError
+
+TIME = np.linspace(0, 40e-6, 40001)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pulse(start, amplitude, tau=0.5e-6):
+    x = np.clip(TIME - start, 0, None) / tau
+    return amplitude * np.e**2 / 4 * x**2 * np.exp(-x)
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found[name] = float(value)
+    return found
+
+
+def test_logged_values(tmp_path):
+    (tmp_path / "run.log").write_text("gain = 1.5e-3\n  other =  -2 at= 3\n")
+    assert post.logged(tmp_path, "gain", "other") == [1.5e-3, -2.0]
+
+
+@pytest.mark.parametrize("text", ["", "gain = 1\ngain = 2\n", "gain = x\n"])
+def test_logged_value_missing_twice_or_garbled_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(MeasureError):
+        post.logged(tmp_path, "gain")
+
+
+def peak_table(tmp_path, hold):
+    steps = [(3e-6, 0.32), (11e-6, 0.016)]
+    injection = sum(np.where(TIME >= start, size, 0.0) for start, size in steps)
+    shaper = 0.65 + sum(pulse(start, size * 2) for start, size in steps)
+    write_table(tmp_path / "peak.txt", {"time": TIME, "v(sh_out)": shaper, "v(hold)": hold(shaper), "v(vth)": np.full_like(TIME, 0.67),
+                                        "v(inj_source)": injection})
+
+
+def follower(shaper):
+    """A peak detector that is reset 8 us after each hit."""
+    hold = np.empty_like(shaper)
+    for start in (0, 11e-6):
+        inside = TIME >= start
+        hold[inside] = np.maximum.accumulate(shaper[inside])
+    return hold
+
+
+def test_peak_error_of_an_exact_follower_is_zero(tmp_path, capsys):
+    peak_table(tmp_path, follower)
+    post.peak(tmp_path, read_delay=1.4e-6, window=5e-6)
+    values = figures(capsys)
+    assert values["error_mv"] == pytest.approx(0, abs=0.05)
+
+
+def test_peak_picks_the_residue_of_the_large_hit(tmp_path, capsys):
+    # the hold never resets, so the small hit reads the large one's peak
+    peak_table(tmp_path, lambda shaper: np.maximum.accumulate(shaper))
+    post.peak(tmp_path, read_delay=1.4e-6, window=5e-6)
+    values = figures(capsys)
+    assert values["error_mv"] == pytest.approx(640 - 32, abs=1)
+
+
+def test_peak_error_sign(tmp_path, capsys):
+    peak_table(tmp_path, lambda shaper: follower(shaper) - 0.005)
+    post.peak(tmp_path, read_delay=1.4e-6, window=5e-6)
+    assert figures(capsys)["error_mv"] == pytest.approx(-5, abs=0.05)
+
+
+def test_droop_picks_largest_drift_and_highest_bleed(tmp_path, capsys):
+    time = np.linspace(0, 100e-6, 10001)
+    injection = np.where(time >= 2e-6, 0.016, 0.0) + np.where(time >= 52e-6, 0.08, 0.0)
+    slope = np.where(time < 52e-6, 100.0, -50.0)
+    hold = 0.9 + np.cumsum(slope) * (time[1] - time[0])
+    write_table(tmp_path / "droop.txt", {"time": time, "v(hold)": hold, "v(inj_source)": injection})
+    post.droop(tmp_path, hold_from=4e-6, bleed_from=24.1e-6, span=20e-6)
+    values = figures(capsys)
+    assert values["droop_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["bleed_droop_mv"] == pytest.approx(2.0, abs=0.01)
+    assert values["droop_1_mv"] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_startup_takes_the_slower_rail(tmp_path, capsys):
+    time = np.linspace(0, 6e-3, 6001)
+    low = 0.65 - 0.65 * np.exp(-time / 0.2e-3)
+    high = 0.65 + 1.0 * np.exp(-time / 0.4e-3)
+    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": low, "v(xhigh.sh_out)": high})
+    post.startup(tmp_path, band=5e-3)
+    values = figures(capsys)
+    assert values["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
+    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": high, "v(xhigh.sh_out)": low})
+    post.startup(tmp_path, band=5e-3)
+    assert figures(capsys)["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
+
+
+def channel_table(tmp_path, extra_edge=False):
+    half = np.full_like(TIME, 0.9)
+    injection = np.where(TIME >= 13e-6, 0.32, 0.0) + np.where(TIME >= 25e-6, 0.015, 0.0)
+    shaper = 0.65 + pulse(13e-6, 0.63) + pulse(25e-6, 0.03)
+    hold = np.maximum.accumulate(0.65 + pulse(13e-6, 0.63))
+    hold = np.where(TIME >= 20e-6, 0.65 + 0.0 * TIME, hold)
+    hold = np.maximum(hold, np.where(TIME >= 25e-6, np.maximum.accumulate(np.where(TIME >= 25e-6, shaper, 0)) - 0.004, 0))
+    ready = 1.8 * (((TIME > 14.6e-6) & (TIME < 16.4e-6)) | ((TIME > 27.2e-6) & (TIME < 29.0e-6)))
+    ack = 1.8 * (((TIME > 16.1e-6) & (TIME < 16.5e-6)) | ((TIME > 28.7e-6) & (TIME < 29.1e-6)))
+    disc = 1.8 * (((TIME > 13.4e-6) & (TIME < 17e-6)) | ((TIME > 25.6e-6) & (TIME < 26e-6)))
+    if extra_edge:
+        disc = np.where((TIME > 5e-6) & (TIME < 5.1e-6), 1.8, disc)
+    write_table(tmp_path / "channel.txt", {"time": TIME, "v(xdut.sh_out)": shaper, "v(hold)": hold, "v(ready)": ready, "v(ack)": ack,
+                                           "v(xdut.disc)": disc, "v(vdd)": 2 * half, "v(inj_source)": injection})
+
+
+def test_channel_figures(tmp_path, capsys):
+    channel_table(tmp_path)
+    post.channel(tmp_path, idle_from=2e-6, idle_to=12e-6)
+    values = figures(capsys)
+    assert values["idle_edges"] == 0
+    assert values["ready_large_us"] == pytest.approx(1.6, abs=0.01)
+    assert values["ready_small_us"] == pytest.approx(2.2, abs=0.01)
+    assert values["clear_us"] == pytest.approx(0.3, abs=0.01)
+    assert values["held_large_mv"] == pytest.approx(630, abs=1)
+    assert values["held_small_error_mv"] == pytest.approx(-4, abs=0.5)
+
+
+def test_channel_counts_an_idle_edge(tmp_path, capsys):
+    channel_table(tmp_path, extra_edge=True)
+    post.channel(tmp_path, idle_from=2e-6, idle_to=12e-6)
+    assert figures(capsys)["idle_edges"] == 1
+
+
+def test_noise_shot_term(tmp_path, capsys):
+    frequency = np.logspace(2, 8, 121)
+    transfer = 1e6 / (1 + 1j * frequency / 3e5) ** 3
+    shot = np.sqrt(2 * 1.602176634e-19 * 1e-9) * np.abs(transfer)
+    other = np.full_like(frequency, 1e-8) / (1 + frequency / 1e6)
+    write_table(tmp_path / "noise_leakage.txt", {"frequency": frequency, "onoise_spectrum": np.sqrt(other**2 + shot**2)})
+    write_table(tmp_path / "noise_no_leakage.txt", {"frequency": frequency, "onoise_spectrum": other})
+    rows = [f"{f:.10e} {z.real:.10e} {z.imag:.10e}" for f, z in zip(frequency, transfer)]
+    (tmp_path / "transimpedance.txt").write_text("frequency v(xdut.sh_out) v(xdut.sh_out)\n" + "\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("volts_per_coulomb = 4e13\nleakage_a = 1e-9\n")
+    post.noise(tmp_path)
+    values = figures(capsys)
+    assert values["shot_ratio"] == pytest.approx(1, rel=1e-3)
+    assert values["enc_e"] > values["enc_no_leakage_e"]
+
+
+def test_trigger_margin(tmp_path, capsys):
+    frequency = np.linspace(1, 3e5, 30001)
+    write_table(tmp_path / "noise_trigger.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 4e-6)})
+    (tmp_path / "run.log").write_text("vth_nominal = 0.67\nvth_fired = 0.652\n")
+    post.trigger(tmp_path)
+    values = figures(capsys)
+    sigma = 4e-6 * np.sqrt(3e5 - 1)
+    level = sigma * np.sqrt(2 * np.log(3e5 / np.sqrt(3)))
+    assert values["threshold_mv"] == pytest.approx(18, abs=1e-6)
+    assert values["margin_mv"] == pytest.approx(18 - level * 1e3, rel=1e-3)
+
+
+def test_missing_run_folder_table_fails(tmp_path):
+    assert post.main(["--folder", str(tmp_path), "startup", "--band", "5e-3"]) == 1
