@@ -23,7 +23,7 @@ cpileup pileup 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 25u 0 5n
+tran 0.5n 25u 0 1n
 wrdata channel.txt v(xdut.sh_out) v(hold) v(ready) v(ack) v(xdut.disc) v(vdd) v(inj_source)
 .endc
 .end

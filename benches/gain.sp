@@ -1,6 +1,7 @@
 nespeak conversion gain at 1, 4 and 16 fC
 .param vth_offset=0.02
 .include fixture.inc
+.include front.inc
 vvth vth_source 0 {0.65 + vth_offset}
 rvth vth_source vth 1k
 cvth vth 0 100n
@@ -8,25 +9,22 @@ cvth vth 0 100n
 * hits of 1, 4 and 16 fC, 10 us apart
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m 15u 20m 15.002u 100m 25u 100m 25.002u 420m)
 
-* clock stopped, so the sequencer holds the hold capacitor in reset
-vclk clk 0 0
-vrst rst_n 0 {vdd}
-vack ack 0 0
-xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
+* peak detector as a load, held in reset
+vbleed bleed_en 0 0
+vreset hold_reset 0 {vdd}
+xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
 chold hold 0 10p
-cready ready 0 5p
-cpileup pileup 0 5p
 
-.include ../spice/channel.spice
+.include ../spice/peak.spice
 
 .control
 tran 5n 35u 0 10n
-meas tran base1 avg v(xdut.sh_out) from=4u to=4.95u
-meas tran top1 max v(xdut.sh_out) from=5u to=10u
-meas tran base2 avg v(xdut.sh_out) from=14u to=14.95u
-meas tran top2 max v(xdut.sh_out) from=15u to=20u
-meas tran base3 avg v(xdut.sh_out) from=24u to=24.95u
-meas tran top3 max v(xdut.sh_out) from=25u to=30u
+meas tran base1 avg v(sh_out) from=4u to=4.95u
+meas tran top1 max v(sh_out) from=5u to=10u
+meas tran base2 avg v(sh_out) from=14u to=14.95u
+meas tran top2 max v(sh_out) from=15u to=20u
+meas tran base3 avg v(sh_out) from=24u to=24.95u
+meas tran top3 max v(sh_out) from=25u to=30u
 let gain1 = (top1 - base1) * 1e3 / 1
 let gain2 = (top2 - base2) * 1e3 / 4
 let gain3 = (top3 - base3) * 1e3 / 16

@@ -1,6 +1,7 @@
 nespeak equivalent noise charge from .noise
 .param vth_offset=0.02
 .include fixture.inc
+.include front.inc
 vvth vth_source 0 {0.65 + vth_offset}
 rvth vth_source vth 1k
 cvth vth 0 100n
@@ -9,15 +10,13 @@ cvth vth 0 100n
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m)
 itest 0 in dc 0 ac 1
 
-vclk clk 0 0
-vrst rst_n 0 {vdd}
-vack ack 0 0
-xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
+* peak detector as a load, held in reset
+vbleed bleed_en 0 0
+vreset hold_reset 0 {vdd}
+xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
 chold hold 0 10p
-cready ready 0 5p
-cpileup pileup 0 5p
 
-.include ../spice/channel.spice
+.include ../spice/peak.spice
 
 .control
 set wr_singlescale
@@ -25,8 +24,8 @@ set wr_vecnames
 
 * pulse gain
 tran 5n 12u 0 10n
-meas tran baseline avg v(xdut.sh_out) from=4u to=4.95u
-meas tran top max v(xdut.sh_out) from=5u to=10u
+meas tran baseline avg v(sh_out) from=4u to=4.95u
+meas tran top max v(sh_out) from=5u to=10u
 let volts_per_coulomb = (top - baseline) / 1e-15
 echo "volts_per_coulomb = $&volts_per_coulomb"
 
@@ -34,18 +33,18 @@ echo "volts_per_coulomb = $&volts_per_coulomb"
 op
 let leakage = -@ddet[id]
 echo "leakage_a = $&leakage"
-noise v(xdut.sh_out) itest dec 20 100 100meg
+noise v(sh_out) itest dec 20 100 100meg
 setplot previous
 wrdata noise_leakage.txt onoise_spectrum
 
 * transfer from the detector node
 ac dec 20 100 100meg
-wrdata transimpedance.txt v(xdut.sh_out)
+wrdata transimpedance.txt v(sh_out)
 
 * without leakage
 altermod detector is = 1e-15
 op
-noise v(xdut.sh_out) itest dec 20 100 100meg
+noise v(sh_out) itest dec 20 100 100meg
 setplot previous
 wrdata noise_no_leakage.txt onoise_spectrum
 .endc

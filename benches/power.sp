@@ -19,7 +19,7 @@ cpileup pileup 0 5p
 .include ../spice/channel.spice
 
 .control
-tran 1n 8u 0 5n
+tran 0.5n 8u 0 1n
 meas tran analog avg i(vdd) from=3u to=8u
 meas tran digital avg i(vdvdd) from=3u to=8u
 meas tran armed find v(xdut.bleed_en) at=8u

@@ -42,6 +42,6 @@ cpileup_high pileup_high 0 5p
 set wr_singlescale
 set wr_vecnames
 tran 100n 6m 0 2u uic
-wrdata baseline.txt v(xlow.sh_out) v(xhigh.sh_out)
+wrdata baseline.txt v(xlow.sh_out) v(xhigh.sh_out) v(xlow.corr) v(xhigh.corr)
 .endc
 .end

@@ -1,5 +1,5 @@
 nespeak small hit against a raised threshold
-.param vth_offset=0.025
+.param vth_offset=0.028
 .include fixture.inc
 vvth vth_source 0 {0.65 + vth_offset}
 rvth vth_source vth 1k
@@ -23,7 +23,7 @@ cpileup pileup 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 8u 0 5n
+tran 0.5n 8u 0 1n
 wrdata threshold.txt v(ready) v(vdd) v(inj_source)
 .endc
 .end

@@ -1,22 +1,22 @@
 nespeak noise-trigger margin
 .param vth_offset=0.02
 .include fixture.inc
+.include front.inc
 
 * vth falls slowly from its nominal level until the discriminator fires
 vvth vth_source 0 pwl(0 {0.65 + vth_offset} 2u {0.65 + vth_offset} 82u {0.61 + vth_offset})
 rvth vth_source vth 1k
 
-vclk clk 0 0
-vrst rst_n 0 {vdd}
-vack ack 0 0
 vinj inj_source 0 0
 itest 0 in dc 0 ac 1
-xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
-chold hold 0 10p
-cready ready 0 5p
-cpileup pileup 0 5p
 
-.include ../spice/channel.spice
+* peak detector as a load, held in reset
+vbleed bleed_en 0 0
+vreset hold_reset 0 {vdd}
+xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
+chold hold 0 10p
+
+.include ../spice/peak.spice
 
 .control
 set wr_singlescale
@@ -26,10 +26,10 @@ set wr_vecnames
 tran 10n 82u 0 50n
 meas tran vth_nominal avg v(vth) from=0 to=1u
 let half = 0.5 * v(vdd)[0]
-meas tran vth_fired find v(vth) when v(xdut.disc)=$&half rise=1 from=2u
+meas tran vth_fired find v(vth) when v(disc)=$&half rise=1 from=2u
 
 * noise at the discriminator input
-noise v(xdut.sh_out) itest dec 20 100 100meg
+noise v(sh_out) itest dec 20 100 100meg
 setplot previous
 wrdata noise_trigger.txt onoise_spectrum
 .endc

@@ -43,7 +43,7 @@ def noise(folder):
 
     enc = spectrum.enc(column(with_leakage, "frequency"), column(with_leakage, "onoise_spectrum"), volts_per_coulomb)
     enc_quiet = spectrum.enc(column(without, "frequency"), column(without, "onoise_spectrum"), volts_per_coulomb)
-    shot_density = np.sqrt(2 * spectrum.ELECTRON * leakage) * np.abs(column(transfer, "v(xdut.sh_out)"))
+    shot_density = np.sqrt(2 * spectrum.ELECTRON * leakage) * np.abs(column(transfer, "v(sh_out)"))
     shot = spectrum.enc(column(transfer, "frequency"), shot_density, volts_per_coulomb)
 
     report("enc_e", enc)

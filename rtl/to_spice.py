@@ -23,14 +23,14 @@ def kit_ports(spice_text):
 
 
 def output_pins(liberty_text):
-    outputs, cell = {}, None
+    outputs, cell, pin = {}, None, None
     for line in liberty_text.splitlines():
-        if match := re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', line):
+        if match := re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line):
             cell = match[1]
             outputs[cell] = set()
-        elif match := re.match(r'\s*pin\s*\(\s*"?([\w]+)"?\s*\)', line):
+        if match := re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line):
             pin = match[1]
-        elif cell and re.match(r"\s*direction\s*:\s*\"?output", line):
+        if cell and pin and re.search(r'direction\s*:\s*"?output', line):
             outputs[cell].add(pin)
     return outputs
 

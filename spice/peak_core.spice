@@ -1,35 +1,78 @@
-.subckt peak_core vdd vss in hold ref bleed_en hold_reset ib
-xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xpair_hold fold_hold hold tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsource_hold fold_hold ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource_in fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode_hold mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_in gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out gate mirror vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-cw_gate gate vss 3f
-xr_degen vdd source vss sky130_fd_pr__res_high_po w=0.35 l=50
-xcharge hold gate source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xc_hold hold bottom sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-cw_hold hold vss 20f
-xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_bottom bleed_mid bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_pass bleed_gate bleed_en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_off bleed_gate bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_clamp bleed_mid bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_inv_p bleed_n bleed_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleed_inv_n bleed_n bleed_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreset hold hold_reset ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset_zero bottom hold_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_p reset_n hold_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinv_n reset_n hold_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends peak_core
+* peak_core: peak-tracking hold capacitor with switched bleed and reset to ref
 
+.subckt peak_core vdd vss in hold ref bleed_en hold_reset ib
+
+* bias
+xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ narrow, runs near triode to set the cascode headroom
+xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode diode terminating the 0.5 uA bias
+xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA for the nmos bias, l=20 bins fail the ss model check
+xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide, so the bleed stack sits near 0.5 nA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 4x the sink, about 0.4 uA
+
+* folded-cascode ota
+* The pmos threshold is near 1.1 V at ss_cold, so a mirror load would starve the nmos pair above
+* about 1 V of input. The folded cascode keeps the pair drains within 0.25 V of vdd.
+xpair_hold fold_hold hold tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
+xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
+xsource_hold fold_hold ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
+xsource_in fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
+xcascode_hold mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the bias diode
+xcascode_in gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the bias diode
+xmirror_cascode_hold mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so the mirror keeps 0.1 V across it
+xmirror_cascode_out gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as its twin
+xmirror_diode mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ l=2 keeps its offset share small
+xmirror_out out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ equal to the diode, the cascodes set both drains
+xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA
+xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
+xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ sets the crossover at the 3 uA point
+
+* gate load
+* An 8 nA pair pulls the gate toward the gate voltage of a replica that carries the bleed current.
+* It lowers the gate resistance, so the bleed point crosses over below the gate pole, and
+* saturates once the charging current is large.
+xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 1/12 of the sink, about 8 nA
+xload_gate gate gate load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ its offset is divided by the ota gain
+xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ twin of the gate side
+xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
+xload_mirror gate load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
+xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the charging device
+xreplica_top replica nbias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
+xreplica_middle replica_mid nbias replica_low vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
+xreplica_bottom replica_low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
+xc_replica replica vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ keeps the replica quiet
+cw_gate gate vss 3f
+
+* one-way charging device
+xr_degen vdd source vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50k holds the charging gm near 15 uS at 3 uA
+xcharge hold gate source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 3 uA with the gate above 0.25 V at ss_cold
+
+* hold capacitor
+* The 50k in series with the capacitor gives the loop its zero (1.6 MHz), so the charging gate
+* carries only 60 fF and swings fast enough not to overshoot at the peak.
+xc_hold hold bottom sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pf, droop and charge injection budget
+xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50k sets the loop zero
+cw_hold hold vss 20f
+
+* bleed
+* The bleed gate is switched rather than its source, because a minimum switch in series still
+* passes about 150 pA when off. The clamp keeps the falling gate from pulling the stack middle
+* below ground, where the top half would conduct again.
+xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ about 0.35 nA, stacked for length
+xbleed_middle bleed_mid bleed_gate bleed_low vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ l=20 bins fail the ss model check
+xbleed_bottom bleed_low bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ third part of the stack
+xbleed_pass bleed_gate bleed_en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ passes the bias while bleed_en is high
+xbleed_off bleed_gate bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ grounds the bleed gate otherwise
+xbleed_clamp bleed_mid bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the stack middle at vss, the gate edge kicks it below ground
+xbleed_inv_p bleed_n bleed_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+xbleed_inv_n bleed_n bleed_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+
+* reset to ref
+xreset hold hold_reset ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 6k at ss_cold
+xreset_zero bottom hold_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ shorts the zero resistor during reset
+xinv_p reset_n hold_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+xinv_n reset_n hold_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+* The charging gate is pulled to vdd during reset because the loop would otherwise fight the switch
+* whenever in sits above ref.
+xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak pull-up, the ota sinks at most 0.5 uA
+
+.ends peak_core

@@ -145,7 +145,7 @@ def test_noise_shot_term(tmp_path, capsys):
     write_table(tmp_path / "noise_leakage.txt", {"frequency": frequency, "onoise_spectrum": np.sqrt(other**2 + shot**2)})
     write_table(tmp_path / "noise_no_leakage.txt", {"frequency": frequency, "onoise_spectrum": other})
     rows = [f"{f:.10e} {z.real:.10e} {z.imag:.10e}" for f, z in zip(frequency, transfer)]
-    (tmp_path / "transimpedance.txt").write_text("frequency v(xdut.sh_out) v(xdut.sh_out)\n" + "\n".join(rows) + "\n")
+    (tmp_path / "transimpedance.txt").write_text("frequency v(sh_out) v(sh_out)\n" + "\n".join(rows) + "\n")
     (tmp_path / "run.log").write_text("volts_per_coulomb = 4e13\nleakage_a = 1e-9\n")
     post.noise(tmp_path)
     values = figures(capsys)
