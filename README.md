@@ -20,7 +20,36 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `make check` (`signoff run signoff/nespeak.toml`) on commit 1f4a4ca, with every block simulated from its schematic (no layout is extracted yet and the model is not built). Rows marked open stand in `signoff/pending` with their reason. The last line of that run was `SIGNOFF FAIL` only because a project check was written as a goal, which this commit turns into the row `shot_noise`; its figure is taken from the same run's noise bench.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| enc (e- rms) | at most 450 | 325 | 300 | 377 | met |
+| enc_stretch (e- rms) | at most 300 | 325 | 300 | 377 | stretch, missed at tt and ff_hot |
+| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 40.2, 40.0, 40.1 | 36.3, 36.3, 39.3 | 45.4, 45.3, 44.9 | met |
+| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -21.4 to 29.9 | -61.3 to 56.3 | -1.9 to 29.2 | open |
+| droop, bleed off (mV in 20 us) | -2 to 2 | | | -0.025 | met |
+| bleed, bleed on (mV in 20 us) | at most 0 | | | -3.27 | met |
+| function_typical, function (mV) | 524 to 756 | 641.6 | 621.9 | 727.1 | met |
+| ready_small (us) | at most 3 | 2.16 | 1.99 | 2.15 | met |
+| ready_large (us) | at most 3 | 1.76 | 1.79 | 1.75 | met |
+| clear (us) | at most 1 | 0.28 | 0.25 | 0.28 | met |
+| idle_edges | at most 0 | 0 | 0 | 0 | met |
+| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 3.2 | 0.35 | 1.7 | met |
+| power (uW) | at most 140 | 81.2 | | | met |
+| stability_csa (deg) | at least 45 | 106.8 | 102.9 | 125.6 | met |
+| stability_shaper (deg) | at least 45 | 50.6 | 52.0 | 49.5 | met |
+| stability_baseline (deg) | at least 45 | 87.5 | 88.2 | 87.2 | met |
+| stability_peak (deg) | at least 45 | 50.5 | 54.3 | 46.6 | met |
+| stability_buffer (deg) | at least 45 | 60.9 | 60.3 | 68.1 | met |
+| startup (ms) | at most 10 | 1.02 | 1.02 | 1.02 | met |
+| held_small_after_large (mV), project row | -20 to 20 | 6.7 | 4.2 | 14.0 | met |
+| ready_small_offset, vth raised by 8 mV (us), project row | at most 3 | 2.36 | 2.49 | 2.25 | met |
+| shot_noise (ratio), project row | at least 1 | 3.15 | 3.10 | 3.38 | met in the noise bench |
+| model_agreement, baseline_shift, linearity | | | | | not built, open |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | not built, open |
+
+The whole CI run (`.ci/run`, packages, synthesis, tests and sign-off) took about 5 minutes of wall time on 8 cores, of which the sign-off benches took 263 s.
 
 ## Use
 
