@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
    * - C2
      - At ss_cold a 0.75 fC hit peaks 5.9 mV above the threshold. Three sigma of combined offset (5 mV) leaves 0.9 mV of overdrive, at which the discriminator may never switch, and no row sees it.
      - misses a row
-     - A bench sends the 0.75 fC hit with vth raised by 8 mV at every corner, held to 3 us. The trigger bench's 20 samples in the sign-off run of commit 1f4a4ca put three sigma of the combined threshold offset at 7.0, 8.0 and 6.6 mV at tt, ss_cold and ff_hot, above the plan's 5 mV, so the largest measured value is used.
+     - A bench sends the 0.75 fC hit with vth raised by 8 mV at every corner, held to 3 us. The trigger bench's 20 samples in the sign-off run of commit 7b10939 put three sigma of the combined threshold offset at 7.0, 8.0 and 6.6 mV at tt, ss_cold and ff_hot, above the plan's 5 mV, so the largest measured value is used.
      - row ``ready_small_offset`` (threshold bench) of the project's own configuration
    * - C3
      - The channel bench sent the small hit first and judged only the large one, so a reset switch too weak to clear the hold, or a charging loop that drives against it, left a residue that no row saw.

@@ -20,7 +20,7 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
 
 ## Results
 
-Every figure below comes from one run of `make check` (`signoff run signoff/nespeak.toml`) on commit 1f4a4ca, with every block simulated from its schematic (no layout is extracted yet and the model is not built). Rows marked open stand in `signoff/pending` with their reason. The last line of that run was `SIGNOFF FAIL` only because a project check was written as a goal, which this commit turns into the row `shot_noise`; its figure is taken from the same run's noise bench.
+Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run signoff/nespeak.toml`) on commit 7b10939, with every block simulated from its schematic. No layout is extracted yet and the model is not built. The run ended `SIGNOFF OPEN`: rows marked open stand in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -45,11 +45,11 @@ Every figure below comes from one run of `make check` (`signoff run signoff/nesp
 | startup (ms) | at most 10 | 1.02 | 1.02 | 1.02 | met |
 | held_small_after_large (mV), project row | -20 to 20 | 6.7 | 4.2 | 14.0 | met |
 | ready_small_offset, vth raised by 8 mV (us), project row | at most 3 | 2.36 | 2.49 | 2.25 | met |
-| shot_noise (ratio), project row | at least 1 | 3.15 | 3.10 | 3.38 | met in the noise bench |
+| shot_noise (ratio), project row | at least 1 | 3.15 | 3.10 | 3.38 | met |
 | model_agreement, baseline_shift, linearity | | | | | not built, open |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | not built, open |
 
-The whole CI run (`.ci/run`, packages, synthesis, tests and sign-off) took about 5 minutes of wall time on 8 cores, of which the sign-off benches took 263 s.
+That CI run (packages, synthesis, tests and sign-off) took 215 s of wall time on 8 cores, of which the sign-off benches took 206 s.
 
 ## Use
 
