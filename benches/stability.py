@@ -151,10 +151,18 @@ def run(folder, text):
     return margin(folder)
 
 
+def worst_by_figure(margins):
+    """The smallest margin for each figure, from (figure, margin) pairs in any order."""
+    worst = {}
+    for figure, value in margins:
+        worst[figure] = min(value, worst.get(figure, value))
+    return worst
+
+
 def main():
     header, netlist, here = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     text = netlist.read_text()
-    worst = {}
+    margins = []
     try:
         for number, probe in enumerate(BREAKS):
             folder = here / f"loop{number}"
@@ -170,11 +178,11 @@ def main():
                 bench = probe.bench.replace("vcorr corr_driver corr dc 0", "vcorr corr_driver corr dc 0 ac {probe_voltage}\nicorr 0 corr dc 0 ac {probe_current}")
             value = run(folder, deck(header, copy, bench, node, current, folder))
             print(f"{probe.name}: {value:.2f} deg")
-            worst[probe.figure] = min(value, worst.get(probe.figure, value))
+            margins.append((probe.figure, value))
     except MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    for figure, value in worst.items():
+    for figure, value in worst_by_figure(margins).items():
         print(f"{figure} = {value:.4g}")
     return 0
 

@@ -77,17 +77,18 @@ def test_peak_error_sign(tmp_path, capsys):
     assert figures(capsys)["error_mv"] == pytest.approx(-5, abs=0.05)
 
 
-def test_droop_picks_largest_drift_and_highest_bleed(tmp_path, capsys):
+@pytest.mark.parametrize("first, second", [(100.0, -50.0), (-50.0, 100.0)])
+def test_droop_picks_largest_drift_and_highest_bleed_in_both_orders(tmp_path, capsys, first, second):
     time = np.linspace(0, 100e-6, 10001)
     injection = np.where(time >= 2e-6, 0.016, 0.0) + np.where(time >= 52e-6, 0.08, 0.0)
-    slope = np.where(time < 52e-6, 100.0, -50.0)
+    slope = np.where(time < 52e-6, first, second)
     hold = 0.9 + np.cumsum(slope) * (time[1] - time[0])
     write_table(tmp_path / "droop.txt", {"time": time, "v(hold)": hold, "v(inj_source)": injection})
     post.droop(tmp_path, hold_from=4e-6, bleed_from=24.1e-6, span=20e-6)
     values = figures(capsys)
     assert values["droop_mv"] == pytest.approx(2.0, abs=0.01)
     assert values["bleed_droop_mv"] == pytest.approx(2.0, abs=0.01)
-    assert values["droop_1_mv"] == pytest.approx(-1.0, abs=0.01)
+    assert values["droop_0_mv"] == pytest.approx(first / 50, abs=0.01)
 
 
 def test_startup_takes_the_slower_rail(tmp_path, capsys):
@@ -103,14 +104,14 @@ def test_startup_takes_the_slower_rail(tmp_path, capsys):
     assert figures(capsys)["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
 
 
-def channel_table(tmp_path, extra_edge=False):
+def channel_table(tmp_path, extra_edge=False, clears=(0.3e-6, 0.3e-6)):
     half = np.full_like(TIME, 0.9)
     injection = np.where(TIME >= 13e-6, 0.32, 0.0) + np.where(TIME >= 25e-6, 0.015, 0.0)
     shaper = 0.65 + pulse(13e-6, 0.63) + pulse(25e-6, 0.03)
     hold = np.maximum.accumulate(0.65 + pulse(13e-6, 0.63))
     hold = np.where(TIME >= 20e-6, 0.65 + 0.0 * TIME, hold)
     hold = np.maximum(hold, np.where(TIME >= 25e-6, np.maximum.accumulate(np.where(TIME >= 25e-6, shaper, 0)) - 0.004, 0))
-    ready = 1.8 * (((TIME > 14.6e-6) & (TIME < 16.4e-6)) | ((TIME > 27.2e-6) & (TIME < 29.0e-6)))
+    ready = 1.8 * (((TIME > 14.6e-6) & (TIME < 16.1e-6 + clears[0])) | ((TIME > 27.2e-6) & (TIME < 28.7e-6 + clears[1])))
     ack = 1.8 * (((TIME > 16.1e-6) & (TIME < 16.5e-6)) | ((TIME > 28.7e-6) & (TIME < 29.1e-6)))
     disc = 1.8 * (((TIME > 13.4e-6) & (TIME < 17e-6)) | ((TIME > 25.6e-6) & (TIME < 26e-6)))
     if extra_edge:
@@ -129,6 +130,13 @@ def test_channel_figures(tmp_path, capsys):
     assert values["clear_us"] == pytest.approx(0.3, abs=0.01)
     assert values["held_large_mv"] == pytest.approx(630, abs=1)
     assert values["held_small_error_mv"] == pytest.approx(-4, abs=0.5)
+
+
+@pytest.mark.parametrize("clears", [(0.3e-6, 0.5e-6), (0.5e-6, 0.3e-6)])
+def test_channel_takes_the_slower_clear_in_both_orders(tmp_path, capsys, clears):
+    channel_table(tmp_path, clears=clears)
+    post.channel(tmp_path, idle_from=2e-6, idle_to=12e-6)
+    assert figures(capsys)["clear_us"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_channel_counts_an_idle_edge(tmp_path, capsys):
