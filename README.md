@@ -72,5 +72,5 @@ The tests, then every sign-off configuration in `signoff/` on a build made from 
 | `benches/` | the ngspice decks and the stability script |
 | `measure/` | the figures that the benches compute outside ngspice, in Python |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
-| `doc/` | the design review, notes on design failures and the records of attempts |
+| `tests/` | tests of the measurement code, the netlist writer and the stability script |
+| `doc/` | the design review and notes on design failures |
