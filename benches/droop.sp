@@ -1,9 +1,7 @@
 nespeak hold droop with the bleed off and on
 .param vth_offset=0.02
 .include fixture.inc
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 .include front.inc
 
 * 0.8, 4 and 16 fC, 50 us apart

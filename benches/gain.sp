@@ -2,20 +2,12 @@ nespeak conversion gain at 1, 4 and 16 fC
 .param vth_offset=0.02
 .include fixture.inc
 .include front.inc
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 
 * hits of 1, 4 and 16 fC, 10 us apart
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m 15u 20m 15.002u 100m 25u 100m 25.002u 420m)
 
-* peak detector as a load, held in reset
-vbleed bleed_en 0 0
-vreset hold_reset 0 {vdd}
-xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
-chold hold 0 10p
-
-.include ../spice/peak.spice
+.include peak_load.inc
 
 .control
 tran 5n 35u 0 10n

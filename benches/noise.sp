@@ -2,21 +2,13 @@ nespeak equivalent noise charge from .noise
 .param vth_offset=0.02
 .include fixture.inc
 .include front.inc
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 
 * a 1 fC hit at 5 us for the pulse gain, and a test current at in for the transfer of the leakage
 vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m)
 itest 0 in dc 0 ac 1
 
-* peak detector as a load, held in reset
-vbleed bleed_en 0 0
-vreset hold_reset 0 {vdd}
-xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
-chold hold 0 10p
-
-.include ../spice/peak.spice
+.include peak_load.inc
 
 .control
 set wr_singlescale

@@ -1,9 +1,7 @@
 nespeak held peak at 16, 0.8, 8, 2 and 4 fC
 .param vth_offset=0.02
 .include fixture.inc
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 .include front.inc
 
 * hits 8 us apart, large before small so that a reset residue shows

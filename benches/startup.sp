@@ -14,9 +14,7 @@ vack ack 0 0
 vvbl vbl_source 0 0.65
 rvbl vbl_source vbl 1k
 cvbl vbl 0 100n
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 iref_low vdd ibias_low pwl(0 0 20u 1u)
 rref_low vdd ibias_low 100meg
 iref_high vdd ibias_high pwl(0 0 20u 1u)

@@ -1,9 +1,7 @@
 nespeak small hit against a raised threshold
 .param vth_offset=0.028
 .include fixture.inc
-vvth vth_source 0 {0.65 + vth_offset}
-rvth vth_source vth 1k
-cvth vth 0 100n
+.include threshold.inc
 .include microcontroller.inc
 
 * 0.75 fC at 3 us
@@ -13,12 +11,7 @@ vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
 rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_source rst_n 100
-xdut vdd 0 dvdd 0 in hold ready pileup ack clk rst_n vbl vth ibias channel
-chold hold 0 10p
-cready ready 0 5p
-cpileup pileup 0 5p
-
-.include ../spice/channel.spice
+.include channel_dut.inc
 
 .control
 set wr_singlescale
