@@ -1,5 +1,5 @@
 nespeak peak_core alone: one peak held with the bleed off
-.param hit=2u rise=0.5u fall=0.5u bleed_off=2.2u
+.param hit=2u tau=0.5u amplitude=0.35 bleed_off=2.2u
 
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
@@ -10,8 +10,8 @@ vref ref_source 0 0.65
 rref_source ref_source ref 1k
 cref ref 0 100n
 
-* a 0.35 V peak through 1 kOhm, then the input rests at the baseline below the held level
-vin in_source 0 pwl(0 0.65 {hit} 0.65 {hit + rise} 1.0 {hit + rise + fall} 0.65)
+* a semi-Gaussian pulse of 0.35 V peaking 1 us after the hit, through 1 kOhm
+bin in_source 0 v = 0.65 + {amplitude} * u(time - {hit}) * ((time - {hit}) / {tau})^2 / 4 * exp(2 - (time - {hit}) / {tau})
 rin in_source in 1k
 cin in 0 100f
 
@@ -31,7 +31,8 @@ chold hold 0 10p
 tran 10n 25u 0 20n
 meas tran held find v(hold_int) at=4u
 meas tran later find v(hold_int) at=24u
-let error_mv = (held - 1.0) * 1e3
+meas tran peak max v(in) from=2u to=4u
+let error_mv = (held - peak) * 1e3
 let droop_mv = (later - held) * 1e3
 echo "error_mv = $&error_mv"
 echo "droop_mv = $&droop_mv"

@@ -22,34 +22,36 @@ LAYERS = {
 # sizes in nm
 SD = 290          # source or drain strip, licon with 60 to the gate on each side
 GAP = 1400        # diffusion gap between neighbours, room for two stubs
-PITCH = 500       # track pitch, 300 wide tracks
+PITCH = 1000      # track pitch, 300 wide tracks kept apart against coupling
 HEAD = 2080       # res_high_po contact head
 
-# rows, left to right: schematic instances, ("dummy", instance) for a dummy of that size with every
-# terminal on the rail, and "ring" around the devices of the hold node
+# rows, left to right: schematic instances; NAME/K for finger K of a device drawn as separate units,
+# ("dummy", NAME) for a dummy of that unit's size with every terminal on the rail, and "ring" around
+# the devices of the hold node
 NMOS_ROW = [
-    "xtail", "xbias_sink",
-    ("dummy", "xpair_hold1"), "xpair_hold1", "xpair_in1", "xpair_in2", "xpair_hold2",
-    "xpair_in3", "xpair_hold3", "xpair_hold4", "xpair_in4", ("dummy", "xpair_hold1"),
-    "xmirror_cascode_hold1", "xmirror_cascode_out1", "xmirror_cascode_out2", "xmirror_cascode_hold2",
-    ("dummy", "xmirror_diode1"), "xmirror_diode1", "xmirror_out1", "xmirror_out2", "xmirror_diode2", ("dummy", "xmirror_diode1"),
+    "xtail/0", "xtail/1", "xbias_sink", "xtail/2", "xtail/3",
+    ("dummy", "xpair_hold/0"), "xpair_hold/0", "xpair_in/0", "xpair_in/1", "xpair_hold/1", ("dummy", "xpair_hold/0"),
+    "xmirror_cascode_hold/0", "xmirror_cascode_out/0", "xmirror_cascode_out/1", "xmirror_cascode_hold/1",
+    ("dummy", "xmirror_diode/0"), "xmirror_diode/0", "xmirror_out/0", "xmirror_out/1", "xmirror_diode/1", ("dummy", "xmirror_diode/0"),
     "xload_tail", "xload_gate", "xload_ref", "xcascode_diode",
     "ring",
-    "xreset", "xbleed_top", "xreplica_top", "xbleed_middle", "xreplica_middle", "xbleed_bottom", "xreplica_bottom",
+    "xreset", "xbleed_top", "xreplica_top", "xbleed_bottom", "xreplica_bottom",
     "ring",
     "xreset_zero", "xbleed_pass", "xbleed_off", "xbleed_clamp", "xbleed_inv_n", "xinv_n",
 ]
 PMOS_ROW = [
     "xbias_top", "xbias_diode", "xbias_copy", "xcascode_bias",
-    ("dummy", "xsource_hold1"), "xsource_hold1", "xsource_in1", "xsource_in2", "xsource_hold2", ("dummy", "xsource_hold1"),
-    "xcascode_hold1", "xcascode_in1", "xcascode_in2", "xcascode_hold2",
+    ("dummy", "xsource_hold/0"), "xsource_hold/0", "xsource_in/0", "xsource_in/1", "xsource_hold/1", ("dummy", "xsource_hold/0"),
+    "xcascode_hold/0", "xcascode_in/0", "xcascode_in/1", "xcascode_hold/1",
     "xload_diode", "xload_mirror", "xreplica",
     "ring", "xcharge", "ring",
     "xgate_off", "xbleed_inv_p", "xinv_p",
 ]
 RESISTORS = ["xr_degen", "xr_zero"]
 SEGMENTS = 6      # even, so both ends face the channel
-CAPACITORS = ["xc_gate", "xc_replica", "xc_hold"]   # the hold capacitor under the ring of the hold devices
+# each capacitor lies below the nmos device named beside it, the hold capacitor under the ring of the
+# hold devices and beside the reset switch
+CAPACITORS = [("xc_gate", "xmirror_cascode_out/0"), ("xc_hold", "xreset"), ("xc_replica", "xreset_zero")]
 PORTS = ["vdd", "vss", "in", "hold", "ref", "bleed_en", "hold_reset", "ib"]
 
 
@@ -110,6 +112,7 @@ class Row(Cell):
         self.kind, self.rail = kind, {"n": "vss", "p": "vdd"}[kind]
         self.x, self.top, self.stubs, self.rings, self.devices_end = 0, 0, [], [], 0
         self.tops = []      # (x, top) of each device
+        self.placed = {}    # entry -> x where it starts
 
     def mos(self, width, length, fingers, gate, drain, source):
         """Fingers under one gate bar, drains to a met1 bar above, sources to a bar below or to the rail."""
@@ -223,18 +226,23 @@ def build(schematic, out):
     top = Cell(layout, "peak_core")
 
     nmos, pmos = Row(layout, "nmos_row", "n"), Row(layout, "pmos_row", "p")
+    drawn = {}
     for row, names in ((nmos, NMOS_ROW), (pmos, PMOS_ROW)):
         for name in names:
-            place(row, devices, name)
+            row.placed.setdefault(name if isinstance(name, str) else "", row.x)
+            placed = place(row, devices, name)
+            if placed:
+                drawn[placed[0]] = drawn.get(placed[0], 0) + 1 / placed[1]
         row.finish()
     for name in RESISTORS:
         pmos.resistor(devices[name][2]["l"], devices[name][1][:2])
-    drawn = [name for name in NMOS_ROW + PMOS_ROW + RESISTORS + CAPACITORS if isinstance(name, str) and name != "ring"]
-    if sorted(drawn) != sorted(devices):
-        raise SystemExit(f"peak_core layout: placed {sorted(set(drawn) ^ set(devices))} wrongly")
+    drawn.update({name: 1 for name in RESISTORS + [name for name, _ in CAPACITORS]})
+    wrong = sorted(name for name in set(drawn) | set(devices) if abs(drawn.get(name, 0) - 1) > 1e-6)
+    if wrong:
+        raise SystemExit(f"peak_core layout: {', '.join(wrong)} not drawn exactly once")
 
     # channel
-    capacitor_nets = [net for name in CAPACITORS for net in devices[name][1]]
+    capacitor_nets = [net for name, _ in CAPACITORS for net in devices[name][1]]
     lower_nets = list(dict.fromkeys([net for net, _, _ in nmos.stubs] + capacitor_nets))
     upper_nets = list(dict.fromkeys(net for net, _, _ in pmos.stubs))
     channel = nmos.top + 600
@@ -246,22 +254,22 @@ def build(schematic, out):
     top.cell.insert(db.CellInstArray(pmos.cell.cell_index(), db.Trans(db.Trans.M0, 0, pmos_base)))
 
     reach = {}
-    def via1(net, x, y):
+    def via1(half, net, x):
+        y = (lower if half == "lower" else upper)[net]
         top.box("via1", x - 75, y - 75, x + 75, y + 75)
-        reach.setdefault(net, []).append(x)
+        reach.setdefault((half, net), []).append(x)
 
     for net, x, y in nmos.stubs:
         top.box("met1", x - 130, y, x + 130, lower[net] + 170)
-        via1(net, x, lower[net])
+        via1("lower", net, x)
     for net, x, y in pmos.stubs:
         top.box("met1", x - 130, pmos_base - y, x + 130, upper[net] - 170)
-        via1(net, x, upper[net])
+        via1("upper", net, x)
 
     # capacitors below the nmos rail, each strap at its own x
     x, cap_top = 0, -4000
-    for name in CAPACITORS:
-        if name == "xc_hold":
-            x = max(x, nmos.rings[0])
+    for name, anchor in CAPACITORS:
+        x = max(x, nmos.placed[anchor])
         _, (plate, bottom), parameters = devices[name]
         width, length = nm(parameters["w"]), nm(parameters["l"])
         x0, y1 = x, cap_top
@@ -273,48 +281,68 @@ def build(schematic, out):
         strap_bottom, strap_top = x0 + 200, x0 + width - 600
         top.box("met3", strap_bottom - 200, y1, strap_bottom + 200, lower[bottom] + 200)
         top.box("via2", strap_bottom - 100, lower[bottom] - 100, strap_bottom + 100, lower[bottom] + 100)
-        reach.setdefault(bottom, []).append(strap_bottom)
+        reach.setdefault(("lower", bottom), []).append(strap_bottom)
         top.box("met4", strap_top - 250, y1 - 140, strap_top + 250, lower[plate] + 250)
         top.box("via3", strap_top - 100, lower[plate] - 100, strap_top + 100, lower[plate] + 100)
         top.box("met3", strap_top - 250, lower[plate] - 250, strap_top + 250, lower[plate] + 250)
         top.box("via2", strap_top - 100, lower[plate] - 100, strap_top + 100, lower[plate] + 100)
-        reach.setdefault(plate, []).append(strap_top)
+        reach.setdefault(("lower", plate), []).append(strap_top)
         x += width + 3000
 
-    # jumpers, rails and ports at the left end
-    for net, x, rail_y, tracks in (("vss", -3800, -1250, lower), ("vdd", -4600, pmos_base + 1250, upper)):
+    # supply tracks meet their rails at the left end
+    for net, x, rail_y, half, tracks in (("vss", -3800, -1250, "lower", lower), ("vdd", -4600, pmos_base + 1250, "upper", upper)):
         if net in tracks:
             top.box("met1", x - 130, min(rail_y, tracks[net]) - 170, x + 130, max(rail_y, tracks[net]) + 170)
-            via1(net, x, tracks[net])
+            via1(half, net, x)
+
+    # A net with tracks in both halves is joined by a met1 jumper in the column of one of its own
+    # lower stubs, where no other stub or jumper crosses the span between its two tracks.
+    columns = [(x, y, lower[net]) for net, x, y in nmos.stubs] + [(x, upper[net], pmos_base - y) for net, x, y in pmos.stubs]
     left = -4600
     for net in lower_nets:
-        if net in upper:
+        if net not in upper:
+            continue
+        low, high = lower[net], upper[net]
+        free = [x for name, x, y in nmos.stubs if name == net and not any(
+            abs(x - other) < 600 and start < high + 170 and end > low - 170
+            for other, start, end in columns if (other, start, end) != (x, y, low))]
+        if free:
+            x = free[0]
+        else:
             left -= 800
-            top.box("met1", left - 130, lower[net] - 170, left + 130, upper[net] + 170)
-            via1(net, left, lower[net])
-            via1(net, left, upper[net])
-    label_x = left - 1000
-    for tracks in (lower, upper):
-        for net, y in tracks.items():
-            top.box("met2", label_x, y - 150, max(reach[net]) + 200, y + 150)
+            x = left
+            via1("lower", net, x)
+        top.box("met1", x - 130, low - 170, x + 130, high + 170)
+        via1("upper", net, x)
+        columns.append((x, low, high))
+
+    # tracks, and port labels at the left end of their tracks
+    for (half, net), xs in reach.items():
+        y = (lower if half == "lower" else upper)[net]
+        top.box("met2", min(xs) - 200, y - 150, max(xs) + 200, y + 150)
     for net in PORTS:
-        y = lower.get(net, upper.get(net))
-        if y is None:
+        half = "lower" if net in lower else "upper"
+        if (half, net) not in reach:
             raise SystemExit(f"peak_core layout: port {net} has no track")
-        top.cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.Text(net, db.Trans(label_x + 150, y)))
+        y = (lower if half == "lower" else upper)[net]
+        top.cell.shapes(layout.layer(*LAYERS["met2_label"])).insert(db.Text(net, db.Trans(min(reach[(half, net)]), y)))
     layout.write(out)
 
 
 def place(row, devices, name):
+    """Draws one row entry; returns the schematic device it belongs to, if any."""
     if name == "ring":
         row.ring()
-        return
-    if isinstance(name, tuple):
-        _, model, parameters = devices[name[1]]
-        row.mos(parameters["w"], parameters["l"], int(parameters.get("nf", 1)), row.rail, row.rail, row.rail)
-        return
-    _, (drain, gate, source, _), parameters = devices[name]
-    row.mos(parameters["w"], parameters["l"], int(parameters.get("nf", 1)), gate, drain, source)
+        return None
+    dummy = isinstance(name, tuple)
+    device, _, unit = (name[1] if dummy else name).partition("/")
+    _, (drain, gate, source, _), parameters = devices[device]
+    fingers = int(parameters.get("nf", 1))
+    width = float(parameters["w"]) / fingers if unit else float(parameters["w"])
+    if dummy:
+        drain = gate = source = row.rail
+    row.mos(width, parameters["l"], 1 if unit else fingers, gate, drain, source)
+    return None if dummy else (device, fingers if unit else 1)
 
 
 if __name__ == "__main__":
