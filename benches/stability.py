@@ -89,10 +89,29 @@ BREAKS = [
 ]
 
 
-def with_probe(netlist, cell, device, terminal):
-    """The netlist with the named device's terminal moved onto a probe node inside its cell."""
+def signature(schematic, cell, device):
+    """Model and drain, gate and source nets of a device in the schematic of its cell."""
+    inside = None
+    for line in schematic.split("\n"):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        elif inside == cell.lower() and words[0].lower() == device.lower():
+            nets = [word for word in words[1:] if "=" not in word]
+            return nets[-1], nets[:3]
+    raise MeasureError(f"no device {device} in the schematic of {cell}")
+
+
+def with_probe(netlist, cell, device, terminal, schematic=None):
+    """The netlist with the named device's terminal moved onto a probe node inside its cell.
+
+    An extracted cell has its devices renumbered, so with the cell's schematic given, every device
+    with the schematic device's model and drain, gate and source nets (each finger) gets the probe."""
+    wanted = signature(schematic, cell, device) if schematic is not None else None
     lines = netlist.split("\n")
-    inside, done = None, False
+    inside, node, last = None, None, None
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -101,15 +120,17 @@ def with_probe(netlist, cell, device, terminal):
             inside = words[1].lower()
         elif words[0].lower() == ".ends":
             inside = None
-        elif inside == cell.lower() and words[0].lower() == device.lower():
-            node = words[1 + terminal]
+        elif inside == cell.lower() and (words[0].lower() == device.lower() or (
+                wanted is not None and len(words) > 5 and (words[5], words[1:4]) == wanted)):
+            if node not in (None, words[1 + terminal]):
+                raise MeasureError(f"the fingers of {device} in {cell} disagree on terminal {terminal}")
+            node, last = words[1 + terminal], index
             words[1 + terminal] = "stability_probe"
-            lines[index] = " ".join(words) + (
-                f"\nvstability {node} stability_probe dc 0 ac {{probe_voltage}}"
-                f"\nistability 0 stability_probe dc 0 ac {{probe_current}}")
-            done = True
-    if not done:
-        raise MeasureError(f"no device {device} in the schematic of {cell}")
+            lines[index] = " ".join(words)
+    if node is None:
+        raise MeasureError(f"no device {device} in the netlist of {cell}")
+    lines[last] += (f"\nvstability {node} stability_probe dc 0 ac {{probe_voltage}}"
+                    f"\nistability 0 stability_probe dc 0 ac {{probe_current}}")
     return "\n".join(lines)
 
 
@@ -169,7 +190,7 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             if probe.cell:
                 copy = folder / "cells.spice"
-                copy.write_text(with_probe(text, probe.cell, probe.device, probe.terminal))
+                copy.write_text(with_probe(text, probe.cell, probe.device, probe.terminal, Path(f"spice/{probe.cell}.spice").read_text()))
                 node, current = f"{probe.path}.stability_probe", f"i(v.{probe.path}.vstability)"
                 bench = probe.bench
             else:
