@@ -36,12 +36,25 @@ xload pm pbf ls vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.
 xcasp out pcd pm vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16   $ twice the gate diode density at 2 uA
 
 * feedback
-xcf in out sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ about 150 ff, the one absolute gain element
+xcf in out sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ about 167 ff, the one absolute gain element
 
 * reset, pmos sensing out and a ten to one nmos mirror sinking from in
 xrst gr out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ out sits one reset vsg below vdd, inside the cascode window at every corner
-xrd gr gr vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8   $ ten units
 xrout in gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one unit carries the leakage
+
+* reset mirror diode, ten single-finger units
+* The ratio is made of repeated units, not one device of ten fingers, because the model bin of a
+* multi-finger device follows the simulator's compatibility mode and moved the operating point.
+xreset_diode1 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode2 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode3 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode4 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode5 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode6 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode7 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode8 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode9 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xreset_diode10 gr gr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * start-up, lifts in while the fold node sits at the supply
 xsu vdd fold in vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ off in operation, its gate sits below in
