@@ -73,6 +73,17 @@ def _hits(table, minimum=1e-3):
     return hits
 
 
+def gain(folder, tail_from, tail_to):
+    table = read(folder / "gain.txt")
+    time, shaper = column(table, "time"), column(table, "v(sh_out)")
+    shares = []
+    for start, step in _hits(table):
+        share = waveform.tail_share(time, shaper, start, tail_from, tail_to) * 100
+        report(f"tail_{step * 50:.2f}fc_pct".replace(".", "p"), share)
+        shares.append(share)
+    report("tail_pct", waveform.largest_magnitude(shares))
+
+
 def peak(folder, read_delay, window):
     table = read(folder / "peak.txt")
     time, shaper, hold, threshold = (column(table, name) for name in ("time", "v(sh_out)", "v(hold)", "v(vth)"))
@@ -157,6 +168,9 @@ def main(arguments=None):
     commands.add_parser("noise")
     commands.add_parser("trigger")
     commands.add_parser("threshold")
+    command = commands.add_parser("gain")
+    command.add_argument("--tail-from", type=float, required=True)
+    command.add_argument("--tail-to", type=float, required=True)
     command = commands.add_parser("peak")
     command.add_argument("--read-delay", type=float, required=True)
     command.add_argument("--window", type=float, required=True)

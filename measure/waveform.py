@@ -73,3 +73,24 @@ def largest_magnitude(values):
     if not values:
         raise MeasureError("no values to pick from")
     return max(values, key=abs)
+
+
+def tail_share(time, value, start, tail_from, tail_to, before=1e-6):
+    """Largest deviation of a pulse from its level before `start`, from `tail_from` to `tail_to` after it, as a share of its peak."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs as many values as times, two at least")
+    if not 0 < tail_from < tail_to:
+        raise MeasureError("the tail window must start after the hit and end after it starts")
+    if time[0] > start - before or time[-1] < start + tail_to:
+        raise MeasureError(f"the run does not cover {before:.3g} s before and {tail_to:.3g} s after the hit at {start:.4g} s")
+    level = value[(time >= start - before) & (time < start)]
+    pulse = value[(time >= start) & (time < start + tail_from)]
+    tail = value[(time >= start + tail_from) & (time <= start + tail_to)]
+    if level.size == 0 or pulse.size == 0 or tail.size == 0:
+        raise MeasureError(f"no samples before, on or after the hit at {start:.4g} s")
+    baseline = level.mean()
+    peak = pulse.max() - baseline
+    if not peak > 0:
+        raise MeasureError(f"the hit at {start:.4g} s made no pulse above its baseline")
+    return largest_magnitude(tail - baseline) / peak

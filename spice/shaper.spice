@@ -15,11 +15,40 @@ xrh2 vh vss vss sky130_fd_pr__res_high_po w=0.35 l=3000   $ same unit as the lin
 xrref vh ref vss sky130_fd_pr__res_high_po w=0.35 l=3000   $ filter for the integrator reference
 xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pf, ref noise sees the integrator noise gain
 
-* pole-zero copy of the csa reset, eight output units
+* pole-zero copy of the csa reset
 xrst gz in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same device and level as the csa reset
-xrd gz gz vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8   $ ten units as in the csa
-xpzout sum gz vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=1.16 as=1.16 pd=12.64 ps=12.64   $ eight units, eight times the reset current
-xcpz in sum sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5   $ eight times cf
+
+* pole-zero capacitor, eight units equal to cf
+xzero_cap1 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap2 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap3 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap4 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap5 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap6 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap7 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xzero_cap8 in sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* pole-zero mirror diode, ten units as in the csa
+xzero_diode1 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode2 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode3 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode4 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode5 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode6 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode7 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode8 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode9 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_diode10 gz gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pole-zero output, eight units, eight times the reset current
+xzero_out1 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out2 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out3 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out4 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out5 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out6 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out7 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out8 sum gz vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charge integrator, nmos pair with the summing node on the diode side
 xatail atail nbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ four units, 2 uA
@@ -30,7 +59,7 @@ xao ao am vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 xaout v1 ao vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74   $ pulls v1 up hard
 xasink v1 nbf vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74   $ three units, 1.5 uA
 xcca v1 ao sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pf
-xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2   $ 0.25 pf, charge gain 8 cf / c1
+xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4   $ 0.27 pf, charge gain 8 cf / c1
 xr1 v1 sum vss sky130_fd_pr__res_high_po w=0.35 l=1640   $ 1.5 meg, 0.38 us with c1
 
 * passive pole

@@ -175,3 +175,29 @@ def test_trigger_margin(tmp_path, capsys):
 
 def test_missing_run_folder_table_fails(tmp_path):
     assert post.main(["--folder", str(tmp_path), "startup", "--band", "5e-3"]) == 1
+
+
+def gain_table(tmp_path, tails):
+    starts, sizes = (5e-6, 15e-6), (0.016, 0.4)
+    injection = sum(np.where(TIME >= start, size, 0.0) for start, size in zip(starts, sizes))
+    shaper = np.full_like(TIME, 0.65)
+    for start, size, tail in zip(starts, sizes, tails):
+        peak = size * 2
+        shaper = shaper + pulse(start, peak) + np.where(TIME >= start, tail * peak * np.exp(-(TIME - start) / 5e-6), 0.0)
+    write_table(tmp_path / "gain.txt", {"time": TIME, "v(sh_out)": shaper, "v(inj_source)": injection})
+
+
+@pytest.mark.parametrize("tails", [(0.01, -0.02), (-0.02, 0.01)])
+def test_gain_tail_picks_the_largest_share_in_both_orders(tmp_path, capsys, tails):
+    gain_table(tmp_path, tails)
+    post.gain(tmp_path, tail_from=7e-6, tail_to=9.9e-6)
+    values = figures(capsys)
+    decay = np.exp(-7 / 5)
+    assert values["tail_pct"] == pytest.approx(-2 * decay, rel=0.05)
+    assert values["tail_0p80fc_pct"] == pytest.approx(100 * tails[0] * decay, rel=0.05, abs=0.05)
+    assert values["tail_20p00fc_pct"] == pytest.approx(100 * tails[1] * decay, rel=0.05, abs=0.05)
+
+
+def test_gain_tail_without_its_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path, tail_from=7e-6, tail_to=9.9e-6)

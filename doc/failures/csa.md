@@ -23,3 +23,17 @@ The kit's NMOS current sinks carry several times the white noise of a resistor a
 ## MOS filter capacitors wired with the gate at vss
 
 Several gate-capacitor filters were first written with the gate on vss and the drain on the filtered node, which leaves only a junction capacitance and no filtering. The filtered node must be the gate terminal (second pin).
+
+## Operating point followed the simulator's binning of multi-finger devices
+
+Decks that were equal at DC started with csa_out at 1.042 V or 1.096 V at tt (0.661 V or 0.718 V at ss_cold), with corr at 0.721 V or 0.783 V, and in the second state every hit was followed by an undershoot. The second state was neither a second equilibrium nor a loosely converged node. The input sat at 0.911 V in both states, and the same deck gave one state or the other only by the simulator's compatibility mode: with the kit's `set ngbehavior=hsa` (which the sign-off tool and the kit's own spinit set) it started at 1.042 V, and without it at 1.096 V. In hsa mode a device with nf fingers is binned by its finger width, otherwise by its total width. The reset mirror diode was one device of ten 0.5 um fingers, so without hsa it took the bin of a 5 um device and carried 2.9 nA instead of 10.6 nA at the same gate voltage. The ten to one mirror became 2.7 to one, out rose by 54 mV to sink the leakage, and the shaper's pole-zero copy (a ten-finger diode and an eight-finger output, binned the same way) no longer matched the csa, which gave the undershoot.
+
+The mirror diode of the reset, and the diode and output of the shaper's pole-zero copy, are now repeated single-finger units (w=0.5 l=8), so the ratio is the same under either binning. Each figure below comes from the run folder of `signoff sim signoff/nespeak.toml gain --corner tt,ss_cold,ff_hot`, with its deck run again by `ngspice -b` under the tool's .spiceinit, with and without the hsa line.
+
+| Corner | csa_out, hsa, before | csa_out, no hsa, before | csa_out, hsa, after | csa_out, no hsa, after | corr, hsa, after |
+|---|---|---|---|---|---|
+| tt | 1.0420 V | 1.0965 V | 1.0420 V | 1.0420 V | 0.7214 V |
+| ss_cold | 0.6606 V | 0.7182 V | 0.6695 V | 0.6699 V | 0.7903 V |
+| ff_hot | 1.3613 V | | 1.3548 V | 1.3549 V | 0.5961 V |
+
+The same deck with the hits moved (one 8 fC hit at 5 us, or hits at 2 us and 30 us) and with the detector at 4.5 pF and 5.5 pF (cjo in a copy of the deck) started at exactly these values at each corner. A copy of the front end with the supplies and the bias current ramped from zero in 20 us, fast high until 1.02 ms and no hits (`tran 100n 2.5m 0 2u uic`) ended within 0.1 mV of the same csa_out and corr at each corner, so the power-up state is the benches' operating point. After the change the tail after a hit stayed within 0.6% of its peak at every corner without hsa as well as with it.

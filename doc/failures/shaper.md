@@ -15,3 +15,11 @@ With the new csa reset the pole-zero copy sinks from the summing node to vss, so
 ## Gain stage noise after the last pole
 
 With both RC poles in front of the gain stage, the stage's own input and resistor noise reached sh_out unfiltered. The second pole is now a capacitor across the feedback resistor of the gain stage, so that noise is filtered like the signal.
+
+## Pole-zero capacitor ratio moved over the capacitor corners
+
+The pole-zero capacitor was one 25.5 um square against the 9 um square of Cf. The kit's cap_mim_m3_1 adds a width offset to each side (0.15 um typical, 0.245 um at cap high, 0.055 um at cap low), so the ratio was 7.86 at typical, 7.76 at cap high and 7.97 at cap low, against a current ratio of 7.99 in the copy of the reset. With the reset mirror fixed (see the csa notes), the largest deviation of sh_out from its level before the hit, 7 to 9.9 us after hits of 0.8 to 16 fC, was 0.64% of the peak at tt, 0.93% at ss_cold and 0.45% at ff_hot (`signoff sim signoff/nespeak.toml gain --corner tt,ss_cold,ff_hot`). The capacitor is now eight units equal to Cf, so the offset cancels in the ratio, and the tail fell to 0.46%, 0.58% and 0.42%. C1 was widened from 11.2 to 11.4 um to bring the gain back to 40.0 mV/fC at tt.
+
+The tail that remains is largest after small hits and at ss_cold. There the copy's output units sit at the shaper's summing node (0.81 V) and the csa's output unit at the csa input (0.57 V), and the current ratio of the two mirrors differs by 2.3% through their output conductance. Before the capacitor change, self-cascoded mirror units (an l=8 device under a w=2 l=0.5 device on the same gate) were tried in the csa and the copy. They made the tail larger at every corner (0.80%, 1.02% and 0.69% against 0.64%, 0.93% and 0.45%, same command), so they were not kept.
+
+The tail window starts at 7 us because an ideal CR-RC2 pulse with the slowest peaking time that the shaper may have (1.23 us) still carries 1.0% of its peak at 6 us and 0.27% at 7 us.
