@@ -35,6 +35,6 @@ A gm-C version of the shaper (subcircuit shaper_gmc, same ports) was built and r
 | tail (%) | -0.36 | -2.33 | 0.39 | 0.46 / 0.58 / 0.42 |
 | trigger sigma_mv | 2.486 | 1.697 | 3.086 | 2.087 / 1.728 / 2.702 |
 
-The shaper's own share of the ENC at tt was 318 e- against 155 e- for the active-RC shaper (per-device spectra of the noise bench, integrated as the bench does). The CR resistor gave 137 e-, the sixteen input devices of the first integrator about 39 e- each, and the input pair of the gain stage 68 e- and 56 e-. The cause is the missing charge gain. With no virtual ground the summing node moves by the csa output step (6 mV/fC), and the noise of the CR resistor and of every transconductor after it is not high-pass filtered, while the active-RC charge integrator raises the same charge to 30 mV/fC (8 Cf / C1) before any resistor or transconductor adds noise. A degenerated transconductor also needs a bias current of its transconductance times its linear range, and its noise follows that current, so equal noise would take several times the 10 uA budget in the first transconductor. At ss_cold the filter reference (three sevenths of 1.62 V) left the NMOS tails out of saturation, which collapsed the gain.
+The shaper's own share of the ENC at tt was 318 e- against 155 e- for the active-RC shaper (per-device spectra of the noise bench, integrated as the bench does). The CR resistor gave 137 e-, the sixteen input devices of the first integrator about 39 e- each, and the input pair of the gain stage 68 e- and 56 e-. The cause is the missing charge gain. With no virtual ground the summing node moves by the csa output step (6 mV/fC), and the noise of the CR resistor and of every transconductor after it is not high-pass filtered, while the active-RC charge integrator raises the same charge to 30 mV/fC (8 Cf / C1) before any resistor or transconductor adds noise. The CR resistor alone nearly fills the active-RC shaper's whole share, so no sizing of the transconductors after it could bring the total back. At ss_cold the filter reference (three sevenths of 1.62 V) left the NMOS tails out of saturation, which collapsed the gain.
 
 The active-RC shaper was kept. A gm-C shaper that meets the rows needs a charge gain ahead of its first transconductor, which brings back a virtual ground.
