@@ -36,4 +36,4 @@ The mirror diode of the reset, and the diode and output of the shaper's pole-zer
 | ss_cold | 0.6606 V | 0.7182 V | 0.6695 V | 0.6699 V | 0.7903 V |
 | ff_hot | 1.3613 V | | 1.3548 V | 1.3549 V | 0.5961 V |
 
-The same deck with the hits moved (one 8 fC hit at 5 us, or hits at 2 us and 30 us) and with the detector at 4.5 pF and 5.5 pF (cjo in a copy of the deck) started at exactly these values at each corner. A copy of the front end with the supplies and the bias current ramped from zero in 20 us, fast high until 1.02 ms and no hits (`tran 100n 2.5m 0 2u uic`) ended within 0.1 mV of the same csa_out and corr at each corner, so the power-up state is the benches' operating point. After the change the tail after a hit stayed within 0.6% of its peak at every corner without hsa as well as with it.
+The same deck with the hits moved (one 8 fC hit at 5 us, or hits at 2 us and 30 us) and with the detector at 4.5 pF and 5.5 pF (cjo in a copy of the deck) started at exactly these values at each corner. A copy of the front end with the supplies and the bias current ramped from zero in 20 us, fast high until 1.02 ms and no hits (`tran 100n 2.5m 0 2u uic`) ended within 0.01 mV of the same csa_out and within 0.11 mV of the same corr (still settling in its slow mode) at each corner, so the power-up state is the benches' operating point. After the change the tail after a hit stayed within 0.6% of its peak at every corner without hsa as well as with it.
