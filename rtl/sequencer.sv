@@ -22,17 +22,20 @@ module sequencer #(
         CLEAR = 3'd4
     } state_t;
 
-    // reset: asserted at once, released on a clock edge
+    // reset: asserted at once, released on a falling clock edge
+    // The state flops run on the gated clock, which lags clk by about the clock-to-q time of a
+    // flop, so a release taken on the rising edge reached them inside their removal window. The
+    // release is taken half a period away instead.
     logic reset_meta, reset_sync_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_meta   <= 1'b0;
-            reset_sync_n <= 1'b0;
-        end else begin
-            reset_meta   <= 1'b1;
-            reset_sync_n <= reset_meta;
-        end
+        if (!rst_n) reset_meta <= 1'b0;
+        else        reset_meta <= 1'b1;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync_n <= 1'b0;
+        else        reset_sync_n <= reset_meta;
     end
 
     // input synchronisers, clocked in every state
