@@ -29,10 +29,10 @@ HEAD = 2080       # res_high_po contact head
 # ("dummy", NAME) for a dummy of that unit's size with every terminal on the rail, and "ring" around
 # the devices of the hold node
 NMOS_ROW = [
-    "xtail/0", "xtail/1", "xbias_sink", "xtail/2", "xtail/3",
-    ("dummy", "xpair_hold/0"), "xpair_hold/0", "xpair_in/0", "xpair_in/1", "xpair_hold/1", ("dummy", "xpair_hold/0"),
-    "xmirror_cascode_hold/0", "xmirror_cascode_out/0", "xmirror_cascode_out/1", "xmirror_cascode_hold/1",
-    ("dummy", "xmirror_diode/0"), "xmirror_diode/0", "xmirror_out/0", "xmirror_out/1", "xmirror_diode/1", ("dummy", "xmirror_diode/0"),
+    "xtail/0", "xtail/1", "xtail/2", "xbias_sink", "xtail/3", "xtail/4", "xtail/5",
+    ("dummy", "xpair_hold1"), "xpair_hold1", "xpair_in1", "xpair_in2", "xpair_hold2", ("dummy", "xpair_hold1"),
+    "xmirror_cascode_hold1", "xmirror_cascode_out1", "xmirror_cascode_out2", "xmirror_cascode_hold2",
+    ("dummy", "xmirror_diode1"), "xmirror_diode1", "xmirror_out1", "xmirror_out2", "xmirror_diode2", ("dummy", "xmirror_diode1"),
     "xload_tail", "xload_gate", "xload_ref", "xcascode_diode",
     "ring",
     "xreset", "xbleed_top", "xreplica_top", "xbleed_bottom", "xreplica_bottom",
@@ -41,8 +41,8 @@ NMOS_ROW = [
 ]
 PMOS_ROW = [
     "xbias_top", "xbias_diode", "xbias_copy", "xcascode_bias",
-    ("dummy", "xsource_hold/0"), "xsource_hold/0", "xsource_in/0", "xsource_in/1", "xsource_hold/1", ("dummy", "xsource_hold/0"),
-    "xcascode_hold/0", "xcascode_in/0", "xcascode_in/1", "xcascode_hold/1",
+    ("dummy", "xsource_hold1"), "xsource_hold1", "xsource_in1", "xsource_in2", "xsource_hold2", ("dummy", "xsource_hold1"),
+    "xcascode_hold1", "xcascode_in1", "xcascode_in2", "xcascode_hold2",
     "xload_diode", "xload_mirror", "xreplica",
     "ring", "xcharge", "ring",
     "xgate_off", "xbleed_inv_p", "xinv_p",
@@ -51,7 +51,7 @@ RESISTORS = ["xr_degen", "xr_zero"]
 SEGMENTS = 6      # even, so both ends face the channel
 # each capacitor lies below the nmos device named beside it, the hold capacitor under the ring of the
 # hold devices and beside the reset switch
-CAPACITORS = [("xc_gate", "xmirror_cascode_out/0"), ("xc_hold", "xreset"), ("xc_replica", "xreset_zero")]
+CAPACITORS = [("xc_gate", "xmirror_cascode_out1"), ("xc_replica", "xload_tail"), ("xc_hold", "xreset"), ("xc_degen", "xreset_zero")]
 PORTS = ["vdd", "vss", "in", "hold", "ref", "bleed_en", "hold_reset", "ib"]
 
 
