@@ -1,18 +1,26 @@
 LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
+MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sequencer test signoff check typical clean
 
 all: sequencer
 
-sequencer: build/sequencer/sequencer.spice
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/to_spice.py
 	mkdir -p build/sequencer
 	LIBERTY=$(LIBERTY) OUT=build/sequencer TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
 	python3 rtl/to_spice.py build/sequencer/sequencer.json $(CELLS) $(LIBERTY) $@
+
+# gate netlist for d_cosim, flops with a 1 ns clock-to-q and no other delay
+build/sequencer/sequencer.v: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.vvp: build/sequencer/sequencer.v
+	printf '`timescale 1ns / 1ps\n' | cat - $< > build/sequencer/sequencer_timed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer -o $@ -l $(MODELS)/primitives.v -l $(MODELS)/sky130_fd_sc_hd.v build/sequencer/sequencer_timed.v
 
 test:
 	python3 -m pytest -q tests

@@ -12,11 +12,15 @@ rclk clk_source clk 100
 vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_source rst_n 100
 .include channel_dut.inc
+.include ../rtl/sequencer_cosim.spice
+
+* the logic runs in d_cosim, so the analog tolerance can be relaxed
+.options reltol=1e-3
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 8u 0 1n
+tran 1n 8u 0 20n
 wrdata threshold.txt v(ready) v(vdd) v(inj_source)
 .endc
 .end

@@ -1,6 +1,6 @@
 * channel: the whole nespeak IP
 .include peak.spice
-.include ../build/sequencer/sequencer.spice
+* the deck includes the sequencer, as kit cells or in d_cosim
 
 .subckt channel vdd vss dvdd dvss in hold ready pileup ack clk rst_n vbl vth ibias
 
