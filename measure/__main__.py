@@ -149,6 +149,14 @@ def startup(folder, band):
     report("settle_high_ms", settle[1] * 1e3)
     report("settle_ms", max(settle) * 1e3)
 
+    # end of the start-up against the operating point that the other benches start from
+    for node in ("csa_out", "corr"):
+        start, = logged(folder, f"{node}_op")
+        ends = [column(table, f"v({copy}.{node})")[-1] for copy in ("xlow", "xhigh")]
+        report(f"{node}_end_low", ends[0])
+        report(f"{node}_end_high", ends[1])
+        report(f"{node}_offset_mv", waveform.largest_magnitude(end - start for end in ends) * 1e3)
+
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")

@@ -91,17 +91,56 @@ def test_droop_picks_largest_drift_and_highest_bleed_in_both_orders(tmp_path, ca
     assert values["droop_0_mv"] == pytest.approx(first / 50, abs=0.01)
 
 
-def test_startup_takes_the_slower_rail(tmp_path, capsys):
+def startup_table(tmp_path, low, high, ends=((1.04, 0.72), (1.04, 0.72))):
     time = np.linspace(0, 6e-3, 6001)
-    low = 0.65 - 0.65 * np.exp(-time / 0.2e-3)
-    high = 0.65 + 1.0 * np.exp(-time / 0.4e-3)
-    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": low, "v(xhigh.sh_out)": high})
+    columns = {"time": time, "v(xlow.sh_out)": low(time), "v(xhigh.sh_out)": high(time)}
+    for copy, (csa_out, corr) in zip(("xlow", "xhigh"), ends):
+        columns[f"v({copy}.csa_out)"] = csa_out + 0.5 * np.exp(-time / 0.1e-3)
+        columns[f"v({copy}.corr)"] = corr - 0.7 * np.exp(-time / 0.2e-3)
+    write_table(tmp_path / "baseline.txt", columns)
+    (tmp_path / "run.log").write_text("csa_out_op = 1.04\ncorr_op = 0.72\n")
+
+
+def rise(time):
+    return 0.65 - 0.65 * np.exp(-time / 0.2e-3)
+
+
+def fall(time):
+    return 0.65 + 1.0 * np.exp(-time / 0.4e-3)
+
+
+def test_startup_takes_the_slower_rail(tmp_path, capsys):
+    startup_table(tmp_path, rise, fall)
     post.startup(tmp_path, band=5e-3)
     values = figures(capsys)
     assert values["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
-    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": high, "v(xhigh.sh_out)": low})
+    startup_table(tmp_path, fall, rise)
     post.startup(tmp_path, band=5e-3)
     assert figures(capsys)["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
+
+
+def test_startup_offsets_against_the_operating_point(tmp_path, capsys):
+    startup_table(tmp_path, rise, rise)
+    post.startup(tmp_path, band=5e-3)
+    values = figures(capsys)
+    assert values["csa_out_offset_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["corr_offset_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ends", [((1.04, 0.72), (0.61, 0.725)), ((0.61, 0.725), (1.04, 0.72))])
+def test_startup_offsets_take_the_worse_copy_with_its_sign(tmp_path, capsys, ends):
+    startup_table(tmp_path, rise, rise, ends)
+    post.startup(tmp_path, band=5e-3)
+    values = figures(capsys)
+    assert values["csa_out_offset_mv"] == pytest.approx(-430, abs=0.01)
+    assert values["corr_offset_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_startup_without_its_operating_point_fails(tmp_path):
+    startup_table(tmp_path, rise, rise)
+    (tmp_path / "run.log").write_text("csa_out_op = 1.04\n")
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path, band=5e-3)
 
 
 def channel_table(tmp_path, extra_edge=False, clears=(0.3e-6, 0.3e-6)):
