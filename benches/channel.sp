@@ -3,6 +3,7 @@ nespeak whole channel with the sequencer
 .include fixture.inc
 .include threshold.inc
 .include microcontroller.inc
+xmicrocontroller vdd ready ack microcontroller
 
 * 16 fC at 13 us, then 0.75 fC just after the channel re-arms
 vinj inj_source 0 pwl(0 0 13u 0 13.002u 320m 19.5u 320m 19.502u 335m)

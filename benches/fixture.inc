@@ -10,9 +10,10 @@ cvbl vbl 0 100n
 iref vdd ibias 1u
 rref vdd ibias 100meg
 
-* detector: 5 pF and 1 nA at every temperature, anode on in
+* detector: cdet and 1 nA at every temperature, anode on in
+.param cdet=5p
 ddet in vdet detector
-.model detector d(is=1n cjo=5p m=0 n=1 xti=0 eg=0.0001 bv=100)
+.model detector d(is=1n cjo={cdet} m=0 n=1 xti=0 eg=0.0001 bv=100)
 
 * charge injection, 50 fF from a 50 Ohm source
 rinj inj_source inj 50

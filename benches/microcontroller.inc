@@ -1,4 +1,5 @@
 * microcontroller: ack rises 1.5 us after ready and falls once ready is low
+.subckt microcontroller vdd ready ack
 eready ready_copy 0 ready 0 1
 rline_source ready_copy ready_line 1k
 tready ready_line 0 ready_late 0 z0=1k td=1.5u
@@ -8,3 +9,4 @@ rack_logic ack_logic ack_edge 1k
 cack_logic ack_edge 0 1p
 eack ack_source 0 ack_edge 0 1
 rack ack_source ack 100
+.ends microcontroller

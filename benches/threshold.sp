@@ -3,6 +3,7 @@ nespeak small hit against a raised threshold
 .include fixture.inc
 .include threshold.inc
 .include microcontroller.inc
+xmicrocontroller vdd ready ack microcontroller
 
 * 0.75 fC at 3 us
 vinj inj_source 0 pwl(0 0 3u 0 3.002u 15m)

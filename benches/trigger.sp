@@ -19,6 +19,8 @@ set wr_vecnames
 * threshold at the settled baseline
 tran 10n 82u 0 50n
 meas tran vth_nominal avg v(vth) from=0 to=1u
+meas tran baseline_rest avg v(sh_out) from=0 to=1u
+meas tran reference_rest avg v(vbl) from=0 to=1u
 let half = 0.5 * v(vdd)[0]
 meas tran vth_fired find v(vth) when v(disc)=$&half rise=1 from=2u
 

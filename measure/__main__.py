@@ -53,7 +53,7 @@ def noise(folder):
 
 
 def trigger(folder):
-    nominal, fired = logged(folder, "vth_nominal", "vth_fired")
+    nominal, fired, rest, reference = logged(folder, "vth_nominal", "vth_fired", "baseline_rest", "reference_rest")
     table = read(folder / "noise_trigger.txt")
     frequency, density = column(table, "frequency"), column(table, "onoise_spectrum")
     level = spectrum.rice_level(frequency, density, rate=1.0)
@@ -63,6 +63,8 @@ def trigger(folder):
     report("sigma_mv", spectrum.rms(frequency, density) * 1e3)
     report("rice_mv", level * 1e3)
     report("threshold_mv", threshold * 1e3)
+    report("baseline_offset_mv", (rest - reference) * 1e3)
+    report("discriminator_offset_mv", (fired - rest) * 1e3)
     report("margin_mv", (threshold - level) * 1e3)
 
 
@@ -134,6 +136,32 @@ def channel(folder, idle_from, idle_to):
     report("clear_us", max(clears) * 1e6)
 
 
+def recovery(folder):
+    table = read(folder / "recovery.txt")
+    time, hold, ready, reference = (column(table, name) for name in ("time", "v(hold)", "v(ready)", "v(vbl)"))
+    half = 0.5 * column(table, "v(vdd)")
+    hits = _hits(table)
+    if len(hits) != 3:
+        raise MeasureError(f"the recovery bench needs three hits, not {len(hits)}")
+
+    amplitudes, missed = [], 0
+    for index, (start, _) in enumerate(hits):
+        end = hits[index + 1][0] if index + 1 < len(hits) else time[-1]
+        rises = waveform.crossings(time, ready, half, rising=True, start=start)
+        rises = rises[rises < end]
+        if rises.size == 0:
+            missed += 1
+            continue
+        amplitudes.append(waveform.value_at(time, hold, rises[0]) - waveform.value_at(time, reference, rises[0]))
+    report("missed_ready", float(missed))
+    if missed:
+        raise MeasureError(f"{missed} of the {len(hits)} hits raised no ready")
+
+    report("alone_mv", amplitudes[0] * 1e3)
+    report("after_mv", amplitudes[2] * 1e3)
+    report("error_mv", (amplitudes[2] - amplitudes[0]) * 1e3)
+
+
 def threshold(folder):
     table = read(folder / "threshold.txt")
     time, ready = column(table, "time"), column(table, "v(ready)")
@@ -165,6 +193,7 @@ def main(arguments=None):
     commands.add_parser("noise")
     commands.add_parser("trigger")
     commands.add_parser("threshold")
+    commands.add_parser("recovery")
     command = commands.add_parser("peak")
     command.add_argument("--read-delay", type=float, required=True)
     command.add_argument("--window", type=float, required=True)

@@ -203,9 +203,11 @@ def test_noise_shot_term(tmp_path, capsys):
 def test_trigger_margin(tmp_path, capsys):
     frequency = np.linspace(1, 3e5, 30001)
     write_table(tmp_path / "noise_trigger.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 4e-6)})
-    (tmp_path / "run.log").write_text("vth_nominal = 0.67\nvth_fired = 0.652\n")
+    (tmp_path / "run.log").write_text("vth_nominal = 0.67\nvth_fired = 0.652\nbaseline_rest = 0.653\nreference_rest = 0.65\n")
     post.trigger(tmp_path)
     values = figures(capsys)
+    assert values["baseline_offset_mv"] == pytest.approx(3, abs=1e-6)
+    assert values["discriminator_offset_mv"] == pytest.approx(-1, abs=1e-6)
     sigma = 4e-6 * np.sqrt(3e5 - 1)
     level = sigma * np.sqrt(2 * np.log(3e5 / np.sqrt(3)))
     assert values["threshold_mv"] == pytest.approx(18, abs=1e-6)
@@ -214,3 +216,41 @@ def test_trigger_margin(tmp_path, capsys):
 
 def test_missing_run_folder_table_fails(tmp_path):
     assert post.main(["--folder", str(tmp_path), "startup", "--band", "5e-3"]) == 1
+
+
+def recovery_table(tmp_path, after_level=0.69, ready_after=True):
+    time = np.linspace(0, 18e-6, 18001)
+    injection = np.where(time >= 2e-6, 0.015, 0.0) + np.where(time >= 8e-6, 0.32, 0.0) + np.where(time >= 15e-6, 0.015, 0.0)
+    ready = ((time > 4.2e-6) & (time < 6e-6)) | ((time > 9.8e-6) & (time < 11.5e-6))
+    if ready_after:
+        ready |= time > 17.2e-6
+    hold = np.where(time > 15e-6, after_level, np.where(time > 8e-6, 1.29, 0.69))
+    write_table(tmp_path / "recovery.txt", {"time": time, "v(hold)": hold, "v(ready)": 1.8 * ready, "v(inj_source)": injection,
+                                            "v(vbl)": np.full_like(time, 0.65), "v(vdd)": np.full_like(time, 1.8)})
+
+
+@pytest.mark.parametrize("after_level, error", [(0.69, 0.0), (0.675, -15.0), (0.705, 15.0)])
+def test_recovery_error_and_its_sign(tmp_path, capsys, after_level, error):
+    recovery_table(tmp_path, after_level)
+    post.recovery(tmp_path)
+    values = figures(capsys)
+    assert values["alone_mv"] == pytest.approx(40, abs=0.01)
+    assert values["error_mv"] == pytest.approx(error, abs=0.01)
+
+
+def test_recovery_hit_without_ready_fails(tmp_path, capsys):
+    recovery_table(tmp_path, ready_after=False)
+    with pytest.raises(MeasureError):
+        post.recovery(tmp_path)
+    assert figures(capsys)["missed_ready"] == 1
+
+
+def test_recovery_needs_three_hits(tmp_path):
+    recovery_table(tmp_path)
+    table = (tmp_path / "recovery.txt").read_text().splitlines()
+    names = table[0].split()
+    column = names.index("v(inj_source)")
+    rows = [" ".join("0" if index == column else word for index, word in enumerate(line.split())) for line in table[1:]]
+    (tmp_path / "recovery.txt").write_text("\n".join([table[0], *rows]) + "\n")
+    with pytest.raises(MeasureError):
+        post.recovery(tmp_path)
