@@ -4,7 +4,7 @@ CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
 MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer test signoff check typical clean
+.PHONY: all sequencer test signoff check typical crossings clean
 
 all: sequencer
 
@@ -32,6 +32,18 @@ check: all test signoff
 
 typical: all
 	signoff sim signoff/nespeak.toml channel --corner tt
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := gain stability startup peak threshold trigger channel
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/$$bench \
+	        > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
