@@ -2,4 +2,17 @@
 
 ## Sequencer left wait for reset under a coarse time step
 
-With a 5 ns maximum time step the channel bench at tt showed the synthesised sequencer leaving wait for its reset state after the twelfth count, so ready never rose, while the same deck at ss_cold and ff_hot ran correctly. Rerun with a 0.1 ns step, the same cells stepped cleanly from wait to ready. The kit's flip-flops resolve their internal nodes in well under a nanosecond, and the coarse step let the simulator carry a wrong internal state across a clock edge. Every bench that clocks the sequencer now limits the step to 1 ns, which took the channel bench at tt from about 50 s to about 3 minutes.
+With a 5 ns maximum time step the channel bench at tt showed the synthesised sequencer leaving wait for its reset state after the twelfth count, so ready never rose, while the same deck at ss_cold and ff_hot ran correctly. Rerun with a 0.1 ns step, the same cells stepped cleanly from wait to ready. Every bench that clocked the sequencer as kit cells was then limited to a 1 ns step, which took the channel bench at tt from about 50 s to about 3 minutes.
+
+The blocks of that run are not in the history, so the failing case was rebuilt from the channel bench of commit 10a01bb and the current one. The 10a01bb deck at its own 5 ns step ran correctly at tt (`signoff sim signoff/nespeak.toml channel --corner tt` in a checkout of 10a01bb: held_large_mv 608.7, ready_large_us 1.86, ready_small_us 2.26). The kit-cell sequencer was then driven alone, at tt, with the clk and rst_n of the channel bench and the disc and ack edges that the current channel bench produces for its 16 fC hit (disc high from 3.296 to 6.194 us, ack high from 6.271 to 6.545 us, after a shift of 10 us), at a 5 ns, 1 ns and 0.1 ns maximum step, and the gate netlist in d_cosim was driven with the same waveforms. These development decks are not part of the repository.
+
+| Run | Leaves reset | Leaves idle | ready rises | ready falls | Idle again |
+|---|---|---|---|---|---|
+| kit cells, 5 ns step | 1.422 us | 3.522 us | 4.758 us | 6.538 us | yes |
+| kit cells, 1 ns step | 1.422 us | 3.522 us | 4.758 us | 6.538 us | yes |
+| kit cells, 0.1 ns step | 1.422 us | 3.522 us | 4.758 us | 6.538 us | yes |
+| d_cosim | 1.523 us | 3.523 us | 4.769 us | 6.544 us | yes |
+
+Every run took wait to ready and back to idle, so the wait failure did not recur with these waveforms at any step. The kit cells, however, left reset one clock earlier than the RTL at every step. In the 0.1 ns run the gated clock of the state machine rose 0.30 ns after clk (1121.30 ns), while the reset synchroniser, clocked by clk, released the state flops only at 1121.54 ns, 0.25 ns after that edge. The count flop still counted on it. The release falls inside the removal window of the kit's flops, so this is a timing race in the gate netlist and not a step artefact, and the transistors resolve it in a way that the RTL does not describe. The same release was seen to split the state. The power bench at a reltol of 1e-3 (1 ns step, tt) left reset with hold_reset low, the bleed flop unset and the clock gate closed, an illegal state, which the state machine leaves only through its default branch to reset, as in the wait failure. At signoff's reltol of 1e-4 the same deck armed correctly.
+
+The channel and threshold benches now run the gate netlist in d_cosim with Icarus (flops with a 1 ns clock-to-q), with kit buffers at its pins, so their figures follow the RTL's order of events. The logic's timing, including recovery and removal of the synchronised reset against the gated clock, belongs to the flow's static timing. The power bench keeps the kit cells at reltol 1e-4, and the power_armed row fails if the channel is not armed at the end of its idle run.
