@@ -1,5 +1,5 @@
 nespeak small hit against a raised threshold
-.param vth_offset=0.028
+.param vth_offset=0.026
 .include fixture.inc
 .include threshold.inc
 .include microcontroller.inc

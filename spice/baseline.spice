@@ -29,23 +29,23 @@ xm1 d1 sense s1 vss sky130_fd_pr__nfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=74.58 
 xm2 d2 ref s2 vss sky130_fd_pr__nfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=74.58 ps=74.58   $ 70 um2, wide for 0.65 v common mode at ss_cold
 
 * current splitter, one tenth to the output
-xunit1 oa gu d1 vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 70 um2 unit for matching
-xdump1 vdd gd d1 vss sky130_fd_pr__nfet_01v8 w=63 l=10 nf=9 ad=10.15 as=10.15 pd=72.9 ps=72.9   $ nine units
-xunit2 ob gu d2 vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 70 um2 unit for matching
-xdump2 vdd gd d2 vss sky130_fd_pr__nfet_01v8 w=63 l=10 nf=9 ad=10.15 as=10.15 pd=72.9 ps=72.9   $ nine units
+xunit1 oa gu d1 vss sky130_fd_pr__nfet_01v8 w=28 l=10 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ 280 um2 unit, the split ratio sets the offset
+xdump1 vdd gd d1 vss sky130_fd_pr__nfet_01v8 w=252 l=10 nf=9 ad=40.6 as=40.6 pd=282.9 ps=282.9   $ nine units
+xunit2 ob gu d2 vss sky130_fd_pr__nfet_01v8 w=28 l=10 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ 280 um2 unit, the split ratio sets the offset
+xdump2 vdd gd d2 vss sky130_fd_pr__nfet_01v8 w=252 l=10 nf=9 ad=40.6 as=40.6 pd=282.9 ps=282.9   $ nine units
 
 * output mirrors, output pairs stacked to l=40 for output resistance
-xpa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 200 um2 for matching
-xpa2 nc oa vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 200 um2 for matching
-xlevel nc nc na vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ lifts the xpa2 drain to match xpa
-xna na na nam vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ stack of two, a copy of the output stack
-xnb nam na vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ same unit as the line above
-xna2 corr na ncm vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ stack of two for output resistance
-xnb2 ncm na vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ same unit as the line above
-xpb ob ob pbm vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ stack of two, a copy of the output stack
-xpc pbm ob vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same unit as the line above
-xpb2 corr ob pcm vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ stack of two for output resistance
-xpc2 pcm ob vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same unit as the line above
+xpa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 800 um2, 1 % of 10 nA is 2 mV at the input
+xpa2 nc oa vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 800 um2, 1 % of 10 nA is 2 mV at the input
+xlevel nc nc na vss sky130_fd_pr__nfet_01v8 w=28 l=10 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ lifts the xpa2 drain to match xpa
+xna na na nam vss sky130_fd_pr__nfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ stack of two, a copy of the output stack
+xnb nam na vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ same unit as the line above
+xna2 corr na ncm vss sky130_fd_pr__nfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ stack of two for output resistance
+xnb2 ncm na vss vss sky130_fd_pr__nfet_01v8 w=28 l=20 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ same unit as the line above
+xpb ob ob pbm vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ stack of two, a copy of the output stack
+xpc pbm ob vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ same unit as the line above
+xpb2 corr ob pcm vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ stack of two for output resistance
+xpc2 pcm ob vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ same unit as the line above
 
 * fast mode: dump units off and unit gates at vdd, so the whole pair current reaches corr
 xinvp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum logic
