@@ -1,18 +1,26 @@
 LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
+MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff check typical clean
+.PHONY: all sequencer layout test signoff check typical crossings clean
 
 all: sequencer layout
 
-sequencer: build/sequencer/sequencer.spice
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/to_spice.py
 	mkdir -p build/sequencer
 	LIBERTY=$(LIBERTY) OUT=build/sequencer TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
 	python3 rtl/to_spice.py build/sequencer/sequencer.json $(CELLS) $(LIBERTY) $@
+
+# gate netlist for d_cosim, flops with a 1 ns clock-to-q and no other delay
+build/sequencer/sequencer.v: build/sequencer/sequencer.spice
+
+build/sequencer/sequencer.vvp: build/sequencer/sequencer.v
+	printf '`timescale 1ns / 1ps\n' | cat - $< > build/sequencer/sequencer_timed.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer -o $@ -l $(MODELS)/primitives.v -l $(MODELS)/sky130_fd_sc_hd.v build/sequencer/sequencer_timed.v
 
 layout: build/layout/peak_core.gds
 
@@ -33,6 +41,18 @@ check: all test signoff
 
 typical: all
 	signoff sim signoff/nespeak.toml channel --corner tt
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges
+CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := gain stability startup peak threshold trigger channel
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings/$$bench \
+	        > build/crossings/$$bench.log 2>&1 || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -91,17 +91,56 @@ def test_droop_picks_largest_drift_and_highest_bleed_in_both_orders(tmp_path, ca
     assert values["droop_0_mv"] == pytest.approx(first / 50, abs=0.01)
 
 
-def test_startup_takes_the_slower_rail(tmp_path, capsys):
+def startup_table(tmp_path, low, high, ends=((1.04, 0.72), (1.04, 0.72))):
     time = np.linspace(0, 6e-3, 6001)
-    low = 0.65 - 0.65 * np.exp(-time / 0.2e-3)
-    high = 0.65 + 1.0 * np.exp(-time / 0.4e-3)
-    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": low, "v(xhigh.sh_out)": high})
+    columns = {"time": time, "v(xlow.sh_out)": low(time), "v(xhigh.sh_out)": high(time)}
+    for copy, (csa_out, corr) in zip(("xlow", "xhigh"), ends):
+        columns[f"v({copy}.csa_out)"] = csa_out + 0.5 * np.exp(-time / 0.1e-3)
+        columns[f"v({copy}.corr)"] = corr - 0.7 * np.exp(-time / 0.2e-3)
+    write_table(tmp_path / "baseline.txt", columns)
+    (tmp_path / "run.log").write_text("csa_out_op = 1.04\ncorr_op = 0.72\n")
+
+
+def rise(time):
+    return 0.65 - 0.65 * np.exp(-time / 0.2e-3)
+
+
+def fall(time):
+    return 0.65 + 1.0 * np.exp(-time / 0.4e-3)
+
+
+def test_startup_takes_the_slower_rail(tmp_path, capsys):
+    startup_table(tmp_path, rise, fall)
     post.startup(tmp_path, band=5e-3)
     values = figures(capsys)
     assert values["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
-    write_table(tmp_path / "baseline.txt", {"time": time, "v(xlow.sh_out)": high, "v(xhigh.sh_out)": low})
+    startup_table(tmp_path, fall, rise)
     post.startup(tmp_path, band=5e-3)
     assert figures(capsys)["settle_ms"] == pytest.approx(0.4 * np.log(1.0 / 5e-3), rel=0.01)
+
+
+def test_startup_offsets_against_the_operating_point(tmp_path, capsys):
+    startup_table(tmp_path, rise, rise)
+    post.startup(tmp_path, band=5e-3)
+    values = figures(capsys)
+    assert values["csa_out_offset_mv"] == pytest.approx(0, abs=1e-3)
+    assert values["corr_offset_mv"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("ends", [((1.04, 0.72), (0.61, 0.725)), ((0.61, 0.725), (1.04, 0.72))])
+def test_startup_offsets_take_the_worse_copy_with_its_sign(tmp_path, capsys, ends):
+    startup_table(tmp_path, rise, rise, ends)
+    post.startup(tmp_path, band=5e-3)
+    values = figures(capsys)
+    assert values["csa_out_offset_mv"] == pytest.approx(-430, abs=0.01)
+    assert values["corr_offset_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_startup_without_its_operating_point_fails(tmp_path):
+    startup_table(tmp_path, rise, rise)
+    (tmp_path / "run.log").write_text("csa_out_op = 1.04\n")
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path, band=5e-3)
 
 
 def channel_table(tmp_path, extra_edge=False, clears=(0.3e-6, 0.3e-6)):
@@ -164,9 +203,11 @@ def test_noise_shot_term(tmp_path, capsys):
 def test_trigger_margin(tmp_path, capsys):
     frequency = np.linspace(1, 3e5, 30001)
     write_table(tmp_path / "noise_trigger.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 4e-6)})
-    (tmp_path / "run.log").write_text("vth_nominal = 0.67\nvth_fired = 0.652\n")
+    (tmp_path / "run.log").write_text("vth_nominal = 0.67\nvth_fired = 0.652\nbaseline_rest = 0.653\nreference_rest = 0.65\n")
     post.trigger(tmp_path)
     values = figures(capsys)
+    assert values["baseline_offset_mv"] == pytest.approx(3, abs=1e-6)
+    assert values["discriminator_offset_mv"] == pytest.approx(-1, abs=1e-6)
     sigma = 4e-6 * np.sqrt(3e5 - 1)
     level = sigma * np.sqrt(2 * np.log(3e5 / np.sqrt(3)))
     assert values["threshold_mv"] == pytest.approx(18, abs=1e-6)
@@ -201,3 +242,39 @@ def test_gain_tail_picks_the_largest_share_in_both_orders(tmp_path, capsys, tail
 def test_gain_tail_without_its_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.gain(tmp_path, tail_from=7e-6, tail_to=9.9e-6)
+def recovery_table(tmp_path, after_level=0.69, ready_after=True):
+    time = np.linspace(0, 18e-6, 18001)
+    injection = np.where(time >= 2e-6, 0.015, 0.0) + np.where(time >= 8e-6, 0.32, 0.0) + np.where(time >= 15e-6, 0.015, 0.0)
+    ready = ((time > 4.2e-6) & (time < 6e-6)) | ((time > 9.8e-6) & (time < 11.5e-6))
+    if ready_after:
+        ready |= time > 17.2e-6
+    hold = np.where(time > 15e-6, after_level, np.where(time > 8e-6, 1.29, 0.69))
+    write_table(tmp_path / "recovery.txt", {"time": time, "v(hold)": hold, "v(ready)": 1.8 * ready, "v(inj_source)": injection,
+                                            "v(vbl)": np.full_like(time, 0.65), "v(vdd)": np.full_like(time, 1.8)})
+
+
+@pytest.mark.parametrize("after_level, error", [(0.69, 0.0), (0.675, -15.0), (0.705, 15.0)])
+def test_recovery_error_and_its_sign(tmp_path, capsys, after_level, error):
+    recovery_table(tmp_path, after_level)
+    post.recovery(tmp_path)
+    values = figures(capsys)
+    assert values["alone_mv"] == pytest.approx(40, abs=0.01)
+    assert values["error_mv"] == pytest.approx(error, abs=0.01)
+
+
+def test_recovery_hit_without_ready_fails(tmp_path, capsys):
+    recovery_table(tmp_path, ready_after=False)
+    with pytest.raises(MeasureError):
+        post.recovery(tmp_path)
+    assert figures(capsys)["missed_ready"] == 1
+
+
+def test_recovery_needs_three_hits(tmp_path):
+    recovery_table(tmp_path)
+    table = (tmp_path / "recovery.txt").read_text().splitlines()
+    names = table[0].split()
+    column = names.index("v(inj_source)")
+    rows = [" ".join("0" if index == column else word for index, word in enumerate(line.split())) for line in table[1:]]
+    (tmp_path / "recovery.txt").write_text("\n".join([table[0], *rows]) + "\n")
+    with pytest.raises(MeasureError):
+        post.recovery(tmp_path)
