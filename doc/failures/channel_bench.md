@@ -16,3 +16,5 @@ The blocks of that run are not in the history, so the failing case was rebuilt f
 Every run took wait to ready and back to idle, so the wait failure did not recur with these waveforms at any step. The kit cells, however, left reset one clock earlier than the RTL at every step. In the 0.1 ns run the gated clock of the state machine rose 0.30 ns after clk (1121.30 ns), while the reset synchroniser, clocked by clk, released the state flops only at 1121.54 ns, 0.25 ns after that edge. The count flop still counted on it. The release falls inside the removal window of the kit's flops, so this is a timing race in the gate netlist and not a step artefact, and the transistors resolve it in a way that the RTL does not describe. The same release was seen to split the state. The power bench at a reltol of 1e-3 (1 ns step, tt) left reset with hold_reset low, the bleed flop unset and the clock gate closed, an illegal state, which the state machine leaves only through its default branch to reset, as in the wait failure. At signoff's reltol of 1e-4 the same deck armed correctly.
 
 The channel and threshold benches now run the gate netlist in d_cosim with Icarus (flops with a 1 ns clock-to-q), with kit buffers at its pins, so their figures follow the RTL's order of events. The logic's timing, including recovery and removal of the synchronised reset against the gated clock, belongs to the flow's static timing. The power bench keeps the kit cells at reltol 1e-4, and the power_armed row fails if the channel is not armed at the end of its idle run.
+
+The reset synchroniser's second flop now runs on the falling edge of clk, so the state flops see the release 50 ns away from their gated clock edge. The same isolated deck at a 0.1 ns step on the new gate netlist (tt, a development deck) released reset_sync_n at 1.0718 us, on the falling edge, and armed the channel at 1.4217 us, four state clocks after the release, which is the RTL's order of events.
