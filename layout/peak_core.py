@@ -29,23 +29,23 @@ HEAD = 2080       # res_high_po contact head
 # ("dummy", NAME) for a dummy of that unit's size with every terminal on the rail, and "ring" around
 # the devices of the hold node
 NMOS_ROW = [
-    "xtail/0", "xtail/1", "xtail/2", "xbias_sink", "xtail/3", "xtail/4", "xtail/5",
-    ("dummy", "xpair_hold1"), "xpair_hold1", "xpair_in1", "xpair_in2", "xpair_hold2", ("dummy", "xpair_hold1"),
-    "xmirror_cascode_hold1", "xmirror_cascode_out1", "xmirror_cascode_out2", "xmirror_cascode_hold2",
+    "xtail/0", "xtail/1", "xtail/2", "xbias_sink", "xtail/3", "xtail/4", "xtail/5", "xcascode_diode",
     ("dummy", "xmirror_diode1"), "xmirror_diode1", "xmirror_out1", "xmirror_out2", "xmirror_diode2", ("dummy", "xmirror_diode1"),
-    "xload_tail", "xload_gate", "xload_ref", "xcascode_diode",
+    "xmirror_cascode_hold1", "xmirror_cascode_out1", "xmirror_cascode_out2", "xmirror_cascode_hold2",
+    "xload_tail", "xload_ref", "xload_gate",
+    ("dummy", "xpair_hold1"), "xpair_hold1", "xpair_in1", "xpair_in2", "xpair_hold2", ("dummy", "xpair_hold1"),
     "ring",
     "xreset", "xbleed_top", "xreplica_top", "xbleed_bottom", "xreplica_bottom",
     "ring",
     "xreset_zero", "xbleed_pass", "xbleed_off", "xbleed_clamp", "xbleed_inv_n", "xinv_n",
 ]
 PMOS_ROW = [
-    "xbias_top", "xbias_diode", "xbias_copy", "xcascode_bias",
+    "xbias_top", "xbias_diode",
     ("dummy", "xsource_hold1"), "xsource_hold1", "xsource_in1", "xsource_in2", "xsource_hold2", ("dummy", "xsource_hold1"),
     "xcascode_hold1", "xcascode_in1", "xcascode_in2", "xcascode_hold2",
     "xload_diode", "xload_mirror", "xreplica",
     "ring", "xcharge", "ring",
-    "xgate_off", "xbleed_inv_p", "xinv_p",
+    "xgate_off", "xbleed_inv_p", "xinv_p", "xbias_copy", "xcascode_bias",
 ]
 RESISTORS = ["xr_degen", "xr_zero"]
 SEGMENTS = 6      # even, so both ends face the channel
