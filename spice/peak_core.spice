@@ -36,9 +36,8 @@ xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0
 xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
 xload_mirror gate load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
 xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the charging device
-xreplica_top replica nbias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
-xreplica_middle replica_mid nbias replica_low vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
-xreplica_bottom replica_low nbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ copy of the bleed stack
+xreplica_top replica nbias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ copy of the bleed stack
+xreplica_bottom replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ copy of the bleed stack
 xc_replica replica vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ keeps the replica quiet
 cw_gate gate vss 3f
 
@@ -57,9 +56,8 @@ cw_hold hold vss 20f
 * The bleed gate is switched rather than its source, because a minimum switch in series still
 * passes about 150 pA when off. The clamp keeps the falling gate from pulling the stack middle
 * below ground, where the top half would conduct again.
-xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ about 0.35 nA, stacked for length
-xbleed_middle bleed_mid bleed_gate bleed_low vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ l=20 bins fail the ss model check
-xbleed_bottom bleed_low bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ third part of the stack
+xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ about 0.5 nA, two l=15 units for length
+xbleed_bottom bleed_mid bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ l=20 bins fail the ss model check
 xbleed_pass bleed_gate bleed_en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ passes the bias while bleed_en is high
 xbleed_off bleed_gate bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ grounds the bleed gate otherwise
 xbleed_clamp bleed_mid bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the stack middle at vss, the gate edge kicks it below ground
