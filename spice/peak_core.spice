@@ -27,10 +27,10 @@ xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=
 xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ sets the crossover at the 3 uA point
 
 * gate load
-* An 8 nA pair pulls the gate toward the gate voltage of a replica that carries the bleed current.
+* A 12 nA pair pulls the gate toward the gate voltage of a replica that carries the bleed current.
 * It lowers the gate resistance, so the bleed point crosses over below the gate pole, and
 * saturates once the charging current is large.
-xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 1/12 of the sink, about 8 nA
+xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 1/8 of the sink, about 12 nA
 xload_gate gate gate load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ its offset is divided by the ota gain
 xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ twin of the gate side
 xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
