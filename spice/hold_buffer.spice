@@ -1,43 +1,47 @@
-* hold_buffer: unity-gain buffer for the hold pin
+* hold_buffer: class-AB unity-gain buffer for the hold pin
 
 .subckt hold_buffer vdd vss in out ib
 
 * bias
-xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ narrow, runs near triode to set the cascode headroom
+xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source unit, runs near triode to set the cascode headroom
 xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode diode terminating the 0.5 uA bias
-xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA for the nmos bias, l=20 bins fail the ss model check
-xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ weak inversion reference for tail and pull
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 4x the sink, about 0.4 uA
+xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ about 0.1 uA for the nmos bias, l=20 bins fail the ss model check
+xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ weak inversion reference for the tail
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32   $ 4x the sink, about 0.4 uA
 
 * folded-cascode ota
-xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
-xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
-xsource_sense fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
-xsource_in fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
+xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2, a larger gate slows the peak_core loop
+xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2, a larger gate slows the peak_core loop
+xsource_sense fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the bias top, l=8 for offset
+xsource_in fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the bias top, l=8 for offset
 xcascode_sense mirror ib fold_sense vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ copy of the bias diode
 xcascode_in gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ copy of the bias diode
 xmirror_cascode_sense mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so the mirror keeps 0.1 V across it
 xmirror_cascode_out gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as its twin
 xmirror_diode mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ l=2 keeps its offset share small
 xmirror_out out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ equal to the diode, the cascodes set both drains
-xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA
-xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
-xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ 50 fF sets the loop crossover
+xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ about 0.1 uA
+xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
+xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11   $ 240 fF sets the loop crossover
 cw_gate gate vss 3f
 
 * output stage
-xpush sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ sources well over 15 uA with the gate near 0.3 V
-xpull sense nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74   $ class-A sink, about 1 uA
+* The pull-down gate follows the push gate through xc_pull, so a rising push gate turns the
+* pull-down hard on. Between edges xr_pull returns it to the replica diode, which sets the
+* quiescent current at every corner.
+xpush1 sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ three units source 20 uA with the gate near 0.3 V at ss_cold
+xpush2 sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpush3 sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpull1 sense pull_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units, ten times the replica diode
+xpull2 sense pull_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpull_source pull_bias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08   $ about 0.1 uA
+xpull_diode pull_bias pull_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ replica of the pull-down, about 1.5 uA quiescent
+xr_pull pull_gate pull_bias vss sky130_fd_pr__res_high_po w=0.35 l=1000   $ about 0.9 MOhm, 2 us with xc_pull
+xc_pull gate pull_gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, large against the pull-down gate
 
-* pull-down boost
-* The boost turns on only when the push gate rises a pmos threshold above its idle level, so it
-* draws nothing from the ota in normal tracking and speeds the fall after a reset.
-xshift boost boost gate vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ level shift of one pmos threshold
-xshift_sink boost nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 20 nA discharges the boost gate
-xpull_boost sense boost vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ tens of uA at full gate drive
 * Feedback is taken ahead of the isolation resistor, so the resistor and the 10 pF pin load give
 * the loop its zero and carry no current once the pin has settled.
-xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=20   $ 20k sets the loop zero with the pin load
+xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=11   $ 10k sets the loop zero, and 0.1 us with the pin load
 cw_out out vss 5f
 
 .ends hold_buffer
