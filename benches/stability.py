@@ -83,8 +83,8 @@ BREAKS = [
     Break("shaper_pm_deg", "shaper integrator", "shaper", "xa1", 1, "xshaper", FRONT),
     Break("shaper_pm_deg", "shaper gain stage", "shaper", "xc1n", 1, "xshaper", FRONT),
     Break("baseline_pm_deg", "baseline", "", "", 0, "", FRONT),
-    Break("peak_pm_deg", "peak at the bleed", "peak_core", "xpair_hold", 1, "xpeak", PEAK.replace("{sink}", "0")),
-    Break("peak_pm_deg", "peak at 3 uA", "peak_core", "xpair_hold", 1, "xpeak", PEAK.replace("{sink}", "3u")),
+    Break("peak_pm_deg", "peak at the bleed", "peak_core", "xcharge", 1, "xpeak", PEAK.replace("{sink}", "0")),
+    Break("peak_pm_deg", "peak at 3 uA", "peak_core", "xcharge", 1, "xpeak", PEAK.replace("{sink}", "3u")),
     Break("buffer_pm_deg", "buffer", "hold_buffer", "xpair_sense", 1, "xbuffer", BUFFER),
 ]
 

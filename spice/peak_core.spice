@@ -3,34 +3,49 @@
 .subckt peak_core vdd vss in hold ref bleed_en hold_reset ib
 
 * bias
-xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ narrow, runs near triode to set the cascode headroom
+xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source unit, l=8 because the sources set most of the offset
 xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode diode terminating the 0.5 uA bias
-xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA for the nmos bias, l=20 bins fail the ss model check
+xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA for the nmos bias, l=20 bins fail the ss model check
 xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide, so the bleed stack sits near 0.5 nA
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74   $ 4x the sink, about 0.4 uA
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ 6x the sink, about 0.75 uA, below the 1 uA of the sources at every corner
 
 * folded-cascode ota
 * The pmos threshold is near 1.1 V at ss_cold, so a mirror load would starve the nmos pair above
 * about 1 V of input. The folded cascode keeps the pair drains within 0.25 V of vdd.
-xpair_hold fold_hold hold tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
-xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2 for offset
-xsource_hold fold_hold ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
-xsource_in fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ copy of the bias top, 0.5 uA
-xcascode_hold mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the bias diode
-xcascode_in gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the bias diode
-xmirror_cascode_hold mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide, so the mirror keeps 0.1 V across it
-xmirror_cascode_out gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same as its twin
-xmirror_diode mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ l=2 keeps its offset share small
-xmirror_out out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ equal to the diode, the cascodes set both drains
-xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=15 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ about 0.1 uA
+* input pair, two w=6 l=1 units a side
+xpair_hold1 fold_hold hold tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_hold2 fold_hold hold tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_in1 fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpair_in2 fold_in in tail vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* folded sources, two units of the bias top a side
+xsource_hold1 fold_hold ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_hold2 fold_hold ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_in1 fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_in2 fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascodes, two copies of the bias diode a side
+xcascode_hold1 mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_hold2 mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_in1 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_in2 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide-swing mirror, two units a side; the w=4 cascodes keep 0.1 V across the l=2 units
+xmirror_cascode_hold1 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_cascode_hold2 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_cascode_out1 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_cascode_out2 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror_diode1 mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_diode2 mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out1 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_out2 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA
 xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
-xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5   $ sets the crossover at the 3 uA point
+xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75   $ 90 fF sets the crossover at the 3 uA point
 
 * gate load
-* A 12 nA pair pulls the gate toward the gate voltage of a replica that carries the bleed current.
-* It lowers the gate resistance, so the bleed point crosses over below the gate pole, and
-* saturates once the charging current is large.
-xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ 1/8 of the sink, about 12 nA
+* A 40 nA pair pulls the gate toward the gate voltage of a replica that carries the bleed current.
+* It lowers the gate resistance, so the bleed point crosses over below the gate pole, and it
+* saturates once the charging current is large. Past the peak it returns the gate to the bleed
+* level faster than the ota alone, which limits the overshoot of small hits.
+xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ 0.36 of the sink, about 40 nA
 xload_gate gate gate load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ its offset is divided by the ota gain
 xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ twin of the gate side
 xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
@@ -43,13 +58,15 @@ cw_gate gate vss 3f
 
 * one-way charging device
 xr_degen vdd source vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50k holds the charging gm near 15 uS at 3 uA
+xc_degen source vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 390 fF bypasses the degeneration above 9 MHz, phase lead at 3 uA
 xcharge hold gate source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 3 uA with the gate above 0.25 V at ss_cold
 
 * hold capacitor
-* The 50k in series with the capacitor gives the loop its zero (1.6 MHz), so the charging gate
-* carries only 60 fF and swings fast enough not to overshoot at the peak.
+* The 40k in series with the capacitor gives the loop its zero (2 MHz), so the charging gate
+* carries only 90 fF and swings fast enough not to overshoot at the peak. A larger resistor
+* makes the capacitor lag the input by its time constant and holds large hits short.
 xc_hold hold bottom sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pf, droop and charge injection budget
-xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50k sets the loop zero
+xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ 40k sets the loop zero
 cw_hold hold vss 20f
 
 * bleed
@@ -71,6 +88,6 @@ xinv_p reset_n hold_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 
 xinv_n reset_n hold_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
 * The charging gate is pulled to vdd during reset because the loop would otherwise fight the switch
 * whenever in sits above ref.
-xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak pull-up, the ota sinks at most 0.5 uA
+xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak pull-up, the ota sinks at most 0.75 uA
 
 .ends peak_core
