@@ -34,4 +34,28 @@ A larger gate capacitor lowers the 3 uA crossover and helps its margin, but slow
 
 ## Widening the bleed stack gave little current
 
-Widening the three l=15 bleed devices from 0.42 to 0.7 um raised the bleed only from about 0.3 to 0.33 nA at tt (0.41 nA at ff_hot), because the narrow bin carries more current for its width. Reaching 0.5 nA needs a shorter stack, which was left for later.
+Widening the three l=15 bleed devices from 0.42 to 0.7 um raised the bleed only from about 0.3 to 0.33 nA at tt (0.41 nA at ff_hot), because the narrow bin carries more current for its width. The stack and its replica are now two l=15 units. The droop bench (`signoff sim signoff/nespeak.toml droop --corner ff_hot`) then gave -7.4 mV in 20 us with the bleed on, 0.66 nA at cap low, and -0.37 mV with it off.
+
+## Class-A pull-down held the pin high after a reset
+
+hold_buffer pulled its output down with a 1 uA class-A sink and a boost that turned on only when the push gate rose a pmos threshold above its idle level, which the 1.62 V supply does not allow at ss_cold. The buffer slew bench (`signoff sim signoff/nespeak.toml buffer_slew --corner tt,ss_cold,ff_hot` on the landed buffer) gave a falling slew of 0.16 V/us at ss_cold, so a 0.8 fC hit read 15 mV low after the reset of a 16 fC hit. The pull-down gate now follows the push gate through 2 pF, and a 0.9 MOhm resistor returns it to a replica diode between edges, which sets the quiescent current. The same command on the present buffer gave 1.94 V/us falling and 2.09 V/us rising at ss_cold, with 5.0 uA of supply current.
+
+## Pin lag held 16 fC short at ss_cold
+
+At ss_cold a 16 fC hit read 6 to 8 mV low. hold_int reached the shaper peak within 2 mV, but the pin lagged it (1.145 V against 1.268 V 1 us after the hit), because one w=4 push device with its gate near 0.3 V sourced about 8 uA, and the 20k isolation resistor with the 10 pF load added 0.2 us. Three push units and a 13k isolation resistor brought the buffer's part of the error below 1 mV at every corner (development run of the peak bench with hold_int saved, tt, ss_cold and ff_hot).
+
+## The folded sources set most of the ota offset
+
+100-sample DC runs of a development offset deck (bleed on, input at 0.9 V, tt) gave 4.66 mV sigma for the landed peak_core ota. Sources of w=2 l=8 in place of w=1 l=4 gave 3.07 mV, while two pair units alone gave 4.55 mV, so the sources set most of it. Both otas now use the w=2 l=8 unit, two a side.
+
+## Larger ota devices cost phase at the 3 uA point
+
+Doubling the pair and lengthening the sources in peak_core lowered the 3 uA margin from 50 to 20 deg or less at tt, because the loop crosses over near 6 MHz and the larger devices add poles near 20 to 30 MHz. More gate capacitance moved the crossover down but took the zero's lift with it, and a larger zero resistor made the hold capacitor lag the input by its time constant (100k held 16 fC 23 mV short at ss_cold). A 390 fF capacitor across the 50k degeneration resistor now gives the charging stage a lead above 9 MHz, which only acts at large charging currents. The stability bench (`signoff sim signoff/nespeak.toml stability --corner tt,ss_cold,ff_hot`) gave 69, 67 and 62 deg at 3 uA at tt, ss_cold and ff_hot with it, and 87 deg or more at the bleed.
+
+## A wider bias top starved the folds
+
+The w=2 l=8 bias top needs more gate drive than the w=1 l=4 one, which lowered ib and made the l=15 pmos bias copy carry 0.15 uA in place of 0.1 uA. The tail then took 0.55 to 0.63 uA from 0.5 uA sources (development operating point, tt, ss_cold and ff_hot). When the shaper undershot after a 16 fC hit at ff_hot, the hold side of the pair took the whole tail, its fold node fell to the tail, and the pair's gate charge drew up to 45 nA from hold_int, which fell 29 mV in 2 us. The bias copies are now w=0.5 (about 0.12 uA), and two source units a side (1 uA) feed a 0.75 uA tail.
+
+## The gate load sets the small-hit overshoot
+
+The charging gate idles at the level of the 0.5 nA bleed, so a small hit left hold_int 17 to 45 mV behind the input while the gate swung down, and the gate then returned too slowly after the peak. Small hits read 5 to 8 mV high at tt and ff_hot and 16 fC read 2 mV low (development peak runs). Raising the gate load from 12 to 40 nA pulls the gate back to the bleed level after the peak, and the same runs then spread the five charges over 1.5 mV at tt and 4.5 mV at ss_cold. More load holds large hits short, as the gate is pulled off before the charging current has fallen (about 100 nA held 16 fC 20 mV short at tt).
