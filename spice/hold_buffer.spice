@@ -46,7 +46,7 @@ xpush3 sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xpull1 sense pull_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units, ten times the replica diode
 xpull2 sense pull_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpull_source pull_bias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA
-xpull_diode pull_bias pull_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ replica of the pull-down, about 2 uA quiescent
+xpull_diode pull_bias pull_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ replica of the pull-down, about 1.7 uA quiescent at tt
 xr_pull pull_gate pull_bias vss sky130_fd_pr__res_high_po w=0.35 l=1000   $ about 0.9 MOhm, 2 us with xc_pull
 xc_pull gate pull_gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, large against the pull-down gate
 

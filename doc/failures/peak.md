@@ -22,7 +22,7 @@ The peak_core loop runs through the OTA output resistance at the charging gate, 
 
 ## Mirror trim held only at the typical corner
 
-Both OTAs used a 5 to 10% narrow mirror output to cancel the drain voltage difference between the mirror diode and the output node. The gate voltage moves by 0.7 V across the corners, so the offset reached -5 to +6 mV at ss_cold and ff_hot. Both mirrors are now wide-swing cascodes of equal width. In hold_buffer a remaining ff_hot offset of about +4.5 mV comes from the pull-down boost, whose level-shift current (up to 20 nA) leaves the push gate only when the pmos threshold allows it.
+Both OTAs used a 5 to 10% narrow mirror output to cancel the drain voltage difference between the mirror diode and the output node. The gate voltage moves by 0.7 V across the corners, so the offset reached -5 to +6 mV at ss_cold and ff_hot. Both mirrors are now wide-swing cascodes of equal width. In hold_buffer a remaining ff_hot offset of about +4.5 mV came from the pull-down boost, whose level-shift current (up to 20 nA) left the push gate only when the pmos threshold allowed it. The class-AB output described below replaced the boost.
 
 ## Large pmos cascodes added a pole near the 3 uA crossover
 
@@ -30,7 +30,7 @@ The w=8 l=1 pmos cascodes of the peak_core OTA put about 60 fF on each fold node
 
 ## Gate capacitance sets the peak overshoot
 
-A larger gate capacitor lowers the 3 uA crossover and helps its margin, but slows the gate's return to off after the peak. At tt the held error of a 32 mV hit rose from 5 to 9 mV as the capacitor went from 50 to 84 fF. The 60 fF now used is a compromise between the ff_hot margin and the overshoot.
+A larger gate capacitor lowers the 3 uA crossover and helps its margin, but slows the gate's return to off after the peak. At tt the held error of a 32 mV hit rose from 5 to 9 mV as the capacitor went from 50 to 84 fF. The 60 fF used then was a compromise between the ff_hot margin and the overshoot.
 
 ## Widening the bleed stack gave little current
 
