@@ -3,7 +3,7 @@ nespeak hold buffer slew into the pin load
 .param settle=4u rise_at=5u fall_at=10u edge=2n
 .csparam low={low} high={high} settle={settle} rise_at={rise_at}
 
-* bias, with the other outputs parked on a diode load
+* bias, with the unused outputs parked at 0.9 V
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 rref vdd ibias 100meg
@@ -15,7 +15,7 @@ rpark_baseline ib_baseline park 1k
 rpark_peak ib_peak park 1k
 rpark_disc ib_disc park 1k
 
-* input step through the hold capacitor's source impedance
+* input step, 20 ns from 10k into 2 pF as at hold_int
 vin in_source 0 pwl(0 {low} {rise_at} {low} {rise_at + edge} {high} {fall_at} {high} {fall_at + edge} {low})
 rin in_source in 10k
 cin in 0 2p
@@ -26,8 +26,6 @@ xbuffer vdd_buffer 0 in hold ib_buffer hold_buffer
 chold hold 0 10p
 
 .control
-set wr_singlescale
-set wr_vecnames
 tran 2n 15u 0 5n
 let step = high - low
 meas tran idle_a avg i(vbuffer) from=$&settle to=$&rise_at
