@@ -7,3 +7,7 @@ The first GDS drawn by layout/peak_core.py passed LVS but failed DRC in both dec
 ## Well short of the pmos ring
 
 Drawing each hold-node ring tight around its own devices put the top of the n-tap ring 110 nm from the nwell edge (diff/tap.10 needs 180 nm). The nwell now extends 900 nm past the tallest pmos device.
+
+## Wiring on the charging gate slowed the peak loop
+
+The first routing gave every net a track from the port column at the left end to its last terminal, on a 0.5 um pitch. The charging gate then carried 76 fF of wiring against the 3 fF that the schematic estimated, and peak_core alone (`signoff sim signoff/peak_core.toml core`, first core bench with a 0.35 V triangle) held 14 mV above its input peak at tt where the schematic held 5 mV. The tracks now run only between their own terminals on a 1 um pitch, each capacitor lies under the devices that it serves, and the devices on the charging gate and the hold node sit together in both rows. The charging gate carries 55 fF, most of it in the stubs beside its own devices, and held_peak on the extracted core was met at every corner with 20 samples.
