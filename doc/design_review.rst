@@ -82,3 +82,48 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - misses a row
      - The channel bench sends 16 fC first and 0.75 fC just after re-arm. The peak bench sends its charges large before small.
      - row ``held_small_after_large`` of the project's own configuration, row ``held_peak``
+
+Review of the first landed channel
+----------------------------------
+
+The landed channel was read as netlists and run from a clean clone. Each finding below was fixed at its cause, or stands in ``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A clean-clone run of ``.ci/run`` on 8 cores used 247 CPU-minutes and the channel bench hit the sign-off tool's 30 minute time-out at every corner, because the sequencer as about 1,300 kit-cell transistors forced a 1 ns step through 8 to 25 us.
+     - blocks every landing
+     - The channel, threshold and recovery benches run the sequencer's gate netlist in d_cosim (Icarus) with kit buffers at its pins. The power bench keeps the kit cells at tt over a 2.5 us run. The start-up bench carries the front end without sequencers. Tolerances are set bench by bench.
+     - CI_TIME_PLACEHOLDER
+   * - V2
+     - held_peak with 20 samples spread to -61.3 and +56.3 mV at ss_cold. The class-A buffer pulled the pin down at 0.14 V/us after a reset, the two OTAs had 6 um2 pairs, and 16 fC read 4 to 17 mV low at ss_cold.
+     - misses a row
+     - hold_buffer is class AB (a pull-down driven from the push gate through 2 pF). Both OTAs have pairs of two 6 um2 units a side and w=2 l=8 folded sources. The 16 fC shortfall was the pin lagging hold_int, which the class-AB buffer removed. Three attempts are recorded in ``doc/attempts/held_peak.md``.
+     - rows ``held_peak`` (extracted peak_core), ``buffer_slew_rise``, ``buffer_slew_fall`` and ``buffer_idle``
+   * - V3
+     - noise_trigger had 0.35 mV of margin at ss_cold, and stability_peak 46.6 deg at ff_hot before extraction.
+     - costs margin
+     - The baseline holder's output mirrors and splitter are four times wider (offset sigma 1.97 to 1.23 mV at tt). The peak loop gained a 390 fF lead across the charging degeneration.
+     - TRIGGER_PLACEHOLDER
+   * - V4
+     - The shaper is active RC (two Miller op-amps with res_high_po feedback) where the specification names a CR-RC2 gm-C shaper.
+     - departs from the specification
+     - Two gm-C shapers were built and run in place of it (``doc/attempts/shaper_gm_c.md``). Without a charge integrator ahead of the filter the ENC rose to 424 to 472 e-, and with one the transconductors' linear range at ss_cold forced the charge gain down to 12 mV/fC and the ENC rose to 459 to 562 e-. The active-RC shaper stays.
+     - ``shaper_gm_c`` in ``signoff/pending``
+   * - V5
+     - Decks equal at DC started with csa_out at 1.042 or 1.096 V at tt, and in the second state every hit undershot by 12 to 23% for 3 to 5 us.
+     - misses hits
+     - The two states came from the simulator's binning of a ten-finger mirror diode, by finger width under ``ngbehavior=hsa`` and by total width without it. The reset mirror and the pole-zero copy are now single-finger units, and the pole-zero capacitor is eight units equal to Cf, so the copy tracks the reset over the corners.
+     - rows ``tail``, ``startup_csa_out``, ``startup_corr`` and ``recovery`` (0.75 and 4 fC after 16 fC, detector at 4.5, 5 and 5.5 pF)
+   * - C4
+     - Driven alone at a 0.1 ns step, the kit-cell sequencer released its synchronised reset 0.25 ns after the gated state clock's edge, inside the flops' removal window. At a reltol of 1e-3 the power bench left reset in an illegal state.
+     - blocks the design
+     - The reset synchroniser's second flop runs on the falling clock edge, so the release reaches the state flops half a period from their clock edge.
+     - row ``power_armed``, and the flow's recovery and removal checks (``nespeak:spec:flow_setup``, ``nespeak:spec:flow_hold``)
