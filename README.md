@@ -18,38 +18,34 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
       ibias ---> bias ---> one bias current for each block
 ```
 
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| in | input | analog | detector anode, charge of a hit flows in |
+| hold | output | analog | held peak, drives 10 pF (pad, trace and the microcontroller's sampling capacitor) |
+| vbl | input | analog | baseline reference, 0.65 V |
+| vth | input | analog | discriminator threshold, vbl + 20 mV (0.5 fC) |
+| ibias | input | analog | 1 uA bias current into the chip |
+| ready | output | digital | held value valid, four-phase handshake with ack |
+| pileup | output | digital | a second hit arrived before re-arm |
+| ack | input | digital | microcontroller has read hold |
+| clk | input | digital | 10 MHz clock |
+| rst_n | input | digital | active-low reset, held low for 1 ms after power-up |
+| vdd, vss | supply | analog | 1.62 to 1.98 V |
+| dvdd, dvss | supply | digital | same voltage as vdd |
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run signoff/nespeak.toml`) on commit 7b10939, with every block simulated from its schematic. No layout is extracted yet and the model is not built. The run ended `SIGNOFF OPEN`: rows marked open stand in `signoff/pending` with their reason.
+RESULTS_PLACEHOLDER
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| enc (e- rms) | at most 450 | 325 | 300 | 377 | met |
-| enc_stretch (e- rms) | at most 300 | 325 | 300 | 377 | stretch, missed at tt and ff_hot |
-| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 40.2, 40.0, 40.1 | 36.3, 36.3, 39.3 | 45.4, 45.3, 44.9 | met |
-| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -21.4 to 29.9 | -61.3 to 56.3 | -1.9 to 29.2 | open |
-| droop, bleed off (mV in 20 us) | -2 to 2 | | | -0.025 | met |
-| bleed, bleed on (mV in 20 us) | at most 0 | | | -3.27 | met |
-| function_typical, function (mV) | 524 to 756 | 641.6 | 621.9 | 727.1 | met |
-| ready_small (us) | at most 3 | 2.16 | 1.99 | 2.15 | met |
-| ready_large (us) | at most 3 | 1.76 | 1.79 | 1.75 | met |
-| clear (us) | at most 1 | 0.28 | 0.25 | 0.28 | met |
-| idle_edges | at most 0 | 0 | 0 | 0 | met |
-| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 3.2 | 0.35 | 1.7 | met |
-| power (uW) | at most 140 | 81.2 | | | met |
-| stability_csa (deg) | at least 45 | 106.8 | 102.9 | 125.6 | met |
-| stability_shaper (deg) | at least 45 | 50.6 | 52.0 | 49.5 | met |
-| stability_baseline (deg) | at least 45 | 87.5 | 88.2 | 87.2 | met |
-| stability_peak (deg) | at least 45 | 50.5 | 54.3 | 46.6 | met |
-| stability_buffer (deg) | at least 45 | 60.9 | 60.3 | 68.1 | met |
-| startup (ms) | at most 10 | 1.02 | 1.02 | 1.02 | met |
-| held_small_after_large (mV), project row | -20 to 20 | 6.7 | 4.2 | 14.0 | met |
-| ready_small_offset, vth raised by 8 mV (us), project row | at most 3 | 2.36 | 2.49 | 2.25 | met |
-| shot_noise (ratio), project row | at least 1 | 3.15 | 3.10 | 3.38 | met |
-| model_agreement, baseline_shift, linearity | | | | | not built, open |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | not built, open |
+## Layout
 
-That CI run (packages, synthesis, tests and sign-off) took 215 s of wall time on 8 cores, of which the sign-off benches took 206 s.
+peak_core (the peak-tracking OTA, the charging device, the hold capacitor, the switched bleed and the reset switch) is drawn by `layout/peak_core.py`, a klayout.db script that takes sizes and nets from `spice/peak_core.spice` and writes `build/layout/peak_core.gds`. The nmos row lies below a wiring channel and the pmos row above it. The OTA's input pair, its folded sources and its mirror are placed as ABBA with a dummy at each end, and its cascodes as ABBA. The bleed stack and its replica are interdigitated. The reset switch and the bleed stack with its replica sit inside a p-tap ring above the hold capacitor, and the charging device inside an n-tap ring. The other blocks are simulated from their schematics with estimated wire loads.
+
+![peak_core layout](doc/peak_core.png)
+
+`make doc/peak_core.png` draws the picture from the GDS with KLayout.
 
 ## Use
 
@@ -61,16 +57,23 @@ The tests, then every sign-off configuration in `signoff/` on a build made from 
 
     make check
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, ngspice, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (`requirements.txt`).
+Each block's shortest bench at the crossings of supply, temperature and passives, outside CI (`doc/crossings.rst` has the last run):
+
+    make crossings
+
+`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
+
+The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, `peak.spice` and `channel.spice` above them |
-| `rtl/` | the sequencer, its Yosys script and the writer of its SPICE netlist |
-| `benches/` | the ngspice decks and the stability script |
+| `spice/` | one hand-written subcircuit per block, `peak.spice` and `channel.spice` above them, and the gm-C shaper that was tried |
+| `rtl/` | the sequencer, its Yosys script, the writer of its SPICE netlist and its d_cosim wrapper |
+| `layout/` | the peak_core layout script and the picture writer |
+| `benches/` | the ngspice decks, the stability script and the crossing corners |
 | `measure/` | the figures that the benches compute outside ngspice, in Python |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the netlist writer and the stability script |
-| `doc/` | the design review and notes on design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the netlist writer and the stability script, and the planted faults |
+| `doc/` | the design review, design failures, attempts at rows still open, the crossings, kit hazards and the layout picture |
