@@ -1,10 +1,8 @@
-"""Draws peak_core from the kit's layers with klayout.db: python3 layout/peak_core.py SCHEMATIC OUT.gds
+"""peak_core drawn from the kit's layers: python3 layout/peak_core.py SCHEMATIC OUT.gds
 
-Sizes and nets come from the schematic, placement and matching are written here. The nmos row lies
-below a wiring channel and the pmos row above it, both facing the channel. Each net has its own
-horizontal met2 track in the half of the channel that its devices face, and every device terminal
-reaches its track by a vertical met1 stub. The capacitors lie below the nmos row and reach the
-channel by met3 and met4 straps.
+Sizes and nets come from the schematic, and placement and matching are written here. Each net has
+its own met2 track in the half of the channel that its devices face, and every terminal reaches
+its track by a vertical met1 stub.
 """
 
 import sys
@@ -16,7 +14,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
-    "met1_label": (68, 5), "met2_label": (69, 5),
+    "met2_label": (69, 5),
 }
 
 # sizes in nm
@@ -229,7 +227,8 @@ def build(schematic, out):
     drawn = {}
     for row, names in ((nmos, NMOS_ROW), (pmos, PMOS_ROW)):
         for name in names:
-            row.placed.setdefault(name if isinstance(name, str) else "", row.x)
+            if isinstance(name, str):
+                row.placed.setdefault(name, row.x)
             placed = place(row, devices, name)
             if placed:
                 drawn[placed[0]] = drawn.get(placed[0], 0) + 1 / placed[1]
