@@ -59,7 +59,7 @@ xao ao am vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 xaout v1 ao vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74   $ pulls v1 up hard
 xasink v1 nbf vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74   $ three units, 1.5 uA
 xcca v1 ao sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pf
-xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4   $ 0.27 pf, charge gain 8 cf / c1
+xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6   $ 0.28 pf, charge gain 8 cf / c1
 xr1 v1 sum vss sky130_fd_pr__res_high_po w=0.35 l=1640   $ 1.5 meg, 0.38 us with c1
 
 * passive pole
@@ -70,15 +70,21 @@ xcp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35   $ 2.5 pf
 xctail ctail nbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ two units, 1 uA
 xc1n cm fb ctail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ feedback side on the diode
 xc2n co p1 ctail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ same unit as the line above
-xcm cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 0.5 uA mirror
-xco co cm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ same unit as the line above
-xcout out co vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32   $ four times the mirror density at 2 uA
-xcsink out nbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ four units, 2 uA for the falling edge
+xcm cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16   $ 0.5 uA, wide and short so that cm stays 0.49 v above vss at ss_cold
+xco co cm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16   $ same unit as the line above
+xcout out co vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9   $ 3 uA with its gate near the mirror level
 xccc out co sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ miller, 0.3 pf
 xr3 out fb vss sky130_fd_pr__res_high_po w=0.35 l=3230   $ 3 meg
 xc3 out fb sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6   $ 0.12 pf, 0.38 us with r3
 xrgt vdd fb vss sky130_fd_pr__res_high_po w=0.35 l=1806   $ gain return split between the rails, 990 kohm at 0.59 vdd
 xrgb fb vss vss sky130_fd_pr__res_high_po w=0.35 l=2600   $ lower half of the gain return divider
+
+* falling edge sink, three two-unit devices, 3 uA
+* Three devices of two fingers are used rather than one of six, because a six-finger device
+* binned by its total width (no hsa mode) fails the kit's model check.
+xcsink1 out nbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xcsink2 out nbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xcsink3 out nbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
 * baseline correction
 xcorr fb corr corrs vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ degenerated, gain r3 / rc

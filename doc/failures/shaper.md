@@ -38,3 +38,44 @@ A gm-C version of the shaper (subcircuit shaper_gmc, same ports) was built and r
 The shaper's own share of the ENC at tt was 318 e- against 155 e- for the active-RC shaper (per-device spectra of the noise bench, integrated as the bench does). The CR resistor gave 137 e-, the sixteen input devices of the first integrator about 39 e- each, and the input pair of the gain stage 68 e- and 56 e-. The cause is the missing charge gain. With no virtual ground the summing node moves by the csa output step (6 mV/fC), and the noise of the CR resistor and of every transconductor after it is not high-pass filtered, while the active-RC charge integrator raises the same charge to 30 mV/fC (8 Cf / C1) before any resistor or transconductor adds noise. The CR resistor alone nearly fills the active-RC shaper's whole share, so no sizing of the transconductors after it could bring the total back. At ss_cold the filter reference (three sevenths of 1.62 V) left the NMOS tails out of saturation, which collapsed the gain.
 
 The active-RC shaper was kept. A gm-C shaper that meets the rows needs a charge gain ahead of its first transconductor, which brings back a virtual ground.
+
+## Gain stage pair out of saturation at 1.62 V and cold
+
+The crossing corners (`signoff sim benches/crossings.toml gain --corner ss_cold_rc_low,ss_cold,tt,ff_hot,ff_hot_rc_high,ss_cold_high_vdd,ff_hot_low_vdd --samples 0`) showed the conversion gain rising with the hit at 1.62 V and -40 C. At ss_cold_rc_low it went from 45.31 mV/fC at 4 fC to 48.05 mV/fC at 16 fC, above the 46 mV/fC limit, and the channel bench held 768.0 mV for 16 fC against 756 mV (`signoff sim benches/crossings.toml channel --corner ss_cold_rc_low`). At ss_cold it went from 36.26 to 38.05 mV/fC, while at 1.98 V and -40 C (ss_cold_high_vdd) the three figures stayed within 0.4% of each other.
+
+The gain bench's deck at ss_cold_rc_low was run again from its run folder, under the tool's .spiceinit, with the shaper's internal nodes written out. Each node's largest excursion after the 1 fC and 16 fC hits was divided by the charge.
+
+| Node | 1 fC (mV/fC) | 16 fC (mV/fC) | 16 fC / 1 fC |
+|---|---|---|---|
+| csa_out, 0.1 us after the hit | -4.42 | -4.35 | 0.984 |
+| v1, charge integrator | 18.04 | 17.69 | 0.981 |
+| p1, passive pole | 12.53 | 12.37 | 0.987 |
+| sh_out, gain stage | 45.46 | 48.05 | 1.057 |
+
+The stages ahead of the gain stage compressed by 1 to 2%, about as much as at tt, and the pole-zero copy followed the csa reset at every amplitude (the tail after 16 fC was the smallest of the four, 0.09%). The whole rise came from the gain stage, whose peak ratio of sh_out to p1 grew by 7.1% from 1 fC to 16 fC. The pmos threshold at ss and -40 C is 1.15 V, and the gain stage's mirror (w=4 l=4 at 0.5 uA) needed 1.23 V of source-gate voltage, so the drains of the nmos pair sat at 0.39 V with a 1.62 V supply. The pair's common source sat at 0.21 V and followed p1 up to 0.36 V at the peak of a 16 fC pulse, which left 0.03 V across the pair (0.18 V at rest). Both pair devices left saturation near the peak, the first stage's gain collapsed there, and the output lagged on its rising edge and overshot after it. At 1.98 V the pair keeps about 0.39 V at rest, so it stayed saturated.
+
+The mirror is now w=16 l=2 (w/l 8, nearer weak inversion), which puts cm at 0.49 V at ss_cold_rc_low. The pair keeps 0.28 V at rest and at least 0.06 V through the 16 fC pulse. The output device was widened to w=40 l=2 so that its gate stays near the mirror level. With this alone the gain at ss_cold_rc_low was 45.46, 45.27 and 46.02 mV/fC at 1, 4 and 16 fC. The remaining rise came from the falling edge, which the 2 uA sink slewed at the short time constants of res low and cap low. The sink is now 3 uA (three devices of two units), which gave 45.19, 44.98 and 45.45 mV/fC (with the sink still drawn as one six-finger device). C1 then went from 11.4 to 11.6 um, which lowered every gain by about 1.6% and put tt at 39.26 to 39.43 mV/fC.
+
+The figures after the change come from the crossings command above (gain, all seven corners), `signoff sim signoff/nespeak.toml gain noise stability trigger --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim benches/crossings.toml channel --corner ss_cold_rc_low`.
+
+| Corner | gain at 1 to 16 fC, before (mV/fC) | gain at 1 to 16 fC, after (mV/fC) |
+|---|---|---|
+| ss_cold_rc_low | 45.31 to 48.05 | 44.27 to 44.78 |
+| ss_cold | 36.26 to 38.05 | 35.41 to 35.74 |
+| ss_cold_high_vdd | 35.97 to 36.10 | 35.32 to 35.43 |
+| tt | 39.99 to 40.18 | 39.26 to 39.43 |
+| ff_hot | 44.6 to 44.9 | 43.93 to 44.00 |
+| ff_hot_low_vdd | 44.84 to 45.16 | 43.94 to 44.03 |
+| ff_hot_rc_high | 35.88 to 36.15 | 35.20 to 35.45 |
+
+| Figure | tt / ss_cold / ff_hot, before | tt / ss_cold / ff_hot, after |
+|---|---|---|
+| enc (e- rms) | 324 / 297 / 376 | 324 / 298 / 375 |
+| stability_shaper (deg) | 50.6 / 52.0 / 49.5 | 52.6 / 53.9 / 51.6 |
+| trigger sigma_mv | 2.09 / 1.73 / 2.70 | 2.05 / 1.70 / 2.65 |
+| trigger rice_mv | 11.15 / 9.23 / 14.38 | 10.94 / 9.07 / 14.10 |
+| tail (%) | 0.46 / 0.58 / 0.42 | 0.47 / 0.60 / 0.43 |
+
+The channel held 716.2 mV for 16 fC at ss_cold_rc_low. The gain still rises by 1.2% from 4 fC to 16 fC at ss_cold_rc_low and by 0.9% at ss_cold.
+
+Three other changes were tried and not kept. A mirror of w=32 l=2 with an output device of w=80 made the rise larger at every corner (47.62 mV/fC at 16 fC at ss_cold_rc_low, 46.97 at ff_hot), because of the added capacitance at co. A longer pair (w=10 l=4) changed no figure by more than 0.15 mV/fC. A degenerated pair with split 1 uA tails and about 70 kOhm between the sources, with the same mirror, gave 44.58 to 45.06 mV/fC at ss_cold_rc_low but raised enc to 328, 302 and 379 e- and rice_mv to 11.20, 9.27 and 14.46 mV (C1 still at 11.4 um). With split tails the noise of each tail reaches the pair differentially, which is the likely cause.
