@@ -76,6 +76,6 @@ The figures after the change come from the crossings command above (gain, all se
 | trigger rice_mv | 11.15 / 9.23 / 14.38 | 10.94 / 9.07 / 14.10 |
 | tail (%) | 0.46 / 0.58 / 0.42 | 0.47 / 0.60 / 0.43 |
 
-The channel held 716.2 mV for 16 fC at ss_cold_rc_low. The gain still rises by 1.2% from 4 fC to 16 fC at ss_cold_rc_low and by 0.9% at ss_cold.
+The channel held 716.2 mV for 16 fC at ss_cold_rc_low. The added 1 uA of sink current raised the channel's idle power at tt from 86.62 to 88.44 uW (`signoff sim signoff/nespeak.toml power --corner tt`). The gain still rises by 1.2% from 4 fC to 16 fC at ss_cold_rc_low and by 0.9% at ss_cold.
 
 Three other changes were tried and not kept. A mirror of w=32 l=2 with an output device of w=80 made the rise larger at every corner (47.62 mV/fC at 16 fC at ss_cold_rc_low, 46.97 at ff_hot), because of the added capacitance at co. A longer pair (w=10 l=4) changed no figure by more than 0.15 mV/fC. A degenerated pair with split 1 uA tails and about 70 kOhm between the sources, with the same mirror, gave 44.58 to 45.06 mV/fC at ss_cold_rc_low but raised enc to 328, 302 and 379 e- and rice_mv to 11.20, 9.27 and 14.46 mV (C1 still at 11.4 um). With split tails the noise of each tail reaches the pair differentially, which is the likely cause.
