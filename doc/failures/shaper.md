@@ -54,7 +54,7 @@ The gain bench's deck at ss_cold_rc_low was run again from its run folder, under
 
 The stages ahead of the gain stage compressed by 1 to 2%, about as much as at tt, and the pole-zero copy followed the csa reset at every amplitude (the tail after 16 fC was the smallest of the four, 0.09%). The whole rise came from the gain stage, whose peak ratio of sh_out to p1 grew by 7.1% from 1 fC to 16 fC. The pmos threshold at ss and -40 C is 1.15 V, and the gain stage's mirror (w=4 l=4 at 0.5 uA) needed 1.23 V of source-gate voltage, so the drains of the nmos pair sat at 0.39 V with a 1.62 V supply. The pair's common source sat at 0.21 V and followed p1 up to 0.36 V at the peak of a 16 fC pulse, which left 0.03 V across the pair (0.18 V at rest). Both pair devices left saturation near the peak, the first stage's gain collapsed there, and the output lagged on its rising edge and overshot after it. At 1.98 V the pair keeps about 0.39 V at rest, so it stayed saturated.
 
-The mirror is now w=16 l=2 (w/l 8, nearer weak inversion), which puts cm at 0.49 V at ss_cold_rc_low. The pair keeps 0.28 V at rest and at least 0.06 V through the 16 fC pulse. The output device was widened to w=40 l=2 so that its gate stays near the mirror level. With this alone the gain at ss_cold_rc_low was 45.46, 45.27 and 46.02 mV/fC at 1, 4 and 16 fC. The remaining rise came from the falling edge, which the 2 uA sink slewed at the short time constants of res low and cap low. The sink is now 3 uA (three devices of two units), which gave 45.19, 44.98 and 45.45 mV/fC (with the sink still drawn as one six-finger device). C1 then went from 11.4 to 11.6 um, which lowered every gain by about 1.6% and put tt at 39.26 to 39.43 mV/fC.
+The mirror is now w=16 l=2 (w/l 8, nearer weak inversion), which puts cm at 0.49 V at ss_cold_rc_low. The pair keeps 0.28 V at rest and at least 0.06 V through the 16 fC pulse. The output device was widened to w=40 l=2 so that its gate stays near the mirror level. With this alone the gain at ss_cold_rc_low was 45.46, 45.27 and 46.02 mV/fC at 1, 4 and 16 fC. The remaining rise showed on the falling edge, which after 16 fC fell more slowly than the scaled 1 fC pulse at the short time constants of res low and cap low, with the 2 uA sink doing the pull-down. The sink is now 3 uA (three devices of two units), which gave 45.19, 44.98 and 45.45 mV/fC (C1 still 11.4 um, the sink then one six-finger device). C1 then went from 11.4 to 11.6 um, which lowered every gain by about 1.6% and put tt at 39.26 to 39.43 mV/fC.
 
 The figures after the change come from the crossings command above (gain, all seven corners), `signoff sim signoff/nespeak.toml gain noise stability trigger --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim benches/crossings.toml channel --corner ss_cold_rc_low`.
 
