@@ -35,7 +35,7 @@ The sign-off corners pair slow devices with cold, low supply and high passives (
 Results
 -------
 
-The figures below come from ``make crossings`` on commit f4849f1, schematic blocks with peak_core extracted, no mismatch samples (rows that are judged on 20 samples print their figure for the nominal device). Each cell gives the worst figure of the bench at that corner.
+The figures below come from ``make crossings`` on commit 86e17d2, schematic blocks with peak_core extracted, no mismatch samples (rows that are judged on 20 samples give their figure for the nominal devices). Each cell gives the worst figure of the bench at that corner. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -48,58 +48,58 @@ The figures below come from ``make crossings`` on commit f4849f1, schematic bloc
      - ff_hot_rc_high
    * - gain (gain), mV/fC at 1 to 16 fC
      - 34 to 46
-     - 35.97 to 36.10
-     - 44.84 to 45.16
-     - 45.31 to 48.05, missed
-     - 35.88 to 36.15
+     - 35.32 to 35.44
+     - 43.94 to 44.03
+     - 44.27 to 44.78
+     - 35.20 to 35.45
    * - tail (gain), %
      - -1 to 1
+     - 0.50
      - 0.49
-     - 0.48
-     - 0.40
+     - 0.41
      - 0.39
    * - stability_csa, shaper, baseline, peak, buffer (stability), deg
      - at least 45
-     - 101.7, 50.2, 82.4, 58.7, 54.6
-     - 124.9, 51.1, 78.7, 55.6, 53.2
-     - 120.2, 47.2, 77.1, 55.8, 52.5
-     - 98.5, 53.6, 83.7, 70.0, 57.7
+     - 102.0, 52.6, 82.3, 58.7, 54.6
+     - 125.1, 52.8, 78.6, 55.6, 53.2
+     - 119.5, 48.2, 77.0, 55.8, 52.5
+     - 98.9, 56.6, 83.6, 70.0, 57.7
    * - startup (startup), ms
      - at most 10
      - 1.03
-     - 1.50
+     - 1.51
      - 1.03
-     - 1.30
+     - 1.31
    * - startup_csa_out and startup_corr (startup), mV
      - -5 to 5
      - within 0.004
      - within 0.001
      - within 0.001
      - within 0.013
-   * - held_peak (peak), mV, nominal device
+   * - held_peak (peak), mV, nominal devices
      - -20 to 20
      - 2.7
      - 9.9
      - 6.1
-     - 5.2
+     - 5.3
    * - ready_small_offset (threshold), us
      - at most 3
      - 2.38
      - 2.17
      - 2.01
-     - 2.76
-   * - noise_trigger margin (trigger), mV, nominal device
+     - 2.86
+   * - noise_trigger margin (trigger), mV, nominal devices
      - at least 0
-     - 12.4
-     - 8.8
-     - 8.7
-     - 14.2
+     - 12.5
+     - 9.2
+     - 9.0
+     - 14.4
    * - function (channel), held 16 fC above the baseline, mV
      - 524 to 756
-     - 573.6
-     - 729.4
-     - 768.0, missed
-     - 576.3
+     - 563.2
+     - 710.4
+     - 716.2
+     - 565.6
    * - ready_small, ready_large, clear (channel), us
      - 3, 3, 1
      - 2.28, 1.78, 0.27
@@ -109,9 +109,8 @@ The figures below come from ``make crossings`` on commit f4849f1, schematic bloc
    * - idle_edges and held_small_after_large (channel)
      - 0, -20 to 20 mV
      - 0, 3.3
-     - 0, 8.6
-     - 0, 7.2
-     - 0, 3.9
+     - 0, 8.4
+     - 0, 7.1
+     - 0, 3.7
 
-At ss_cold_rc_low (slow devices, 1.62 V, -40 C, res and cap low) the gain misses its upper limit. Cf is 12% small at cap low, as at ff_hot, and at 1.62 V and -40 C the gain also rises by 6% from 1 to 16 fC, which puts the 16 fC hit at 48.05 mV/fC and its held amplitude at 768 mV. At 1.98 V and -40 C the same rise is 0.3%. This case stands in ``signoff/pending`` as ``crossing_gain``.
-
+The first run, on commit f4849f1, missed gain and function at ss_cold_rc_low (48.05 mV/fC and 768.0 mV for 16 fC), because the nmos pair of the shaper's gain stage left saturation near the top of a large pulse at 1.62 V and -40 C. The gain stage was mended (design failure notes of the shaper, "Gain stage pair out of saturation at 1.62 V and cold"), and the run above is the one after it. The thinnest margins at the crossings are ready_small_offset at ff_hot_rc_high (0.14 us) and the gain at ff_hot_rc_high (1.2 mV/fC above its lower limit).
