@@ -127,3 +127,8 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - blocks the design
      - The reset synchroniser's second flop runs on the falling clock edge, so the release reaches the state flops half a period from their clock edge.
      - row ``power_armed``, and the flow's recovery and removal checks (``nespeak:spec:flow_setup``, ``nespeak:spec:flow_hold``)
+   * - C5
+     - At slow devices with res and cap low (1.62 V, -40 C), a crossing of the specification's ranges, the gain rose 6% from 1 to 16 fC to 48.05 mV/fC, and the channel held 768 mV for 16 fC. The nmos pair of the shaper's gain stage left saturation near the top of a large pulse.
+     - misses a row
+     - The gain stage's mirror is w=16 l=2, which leaves the pair 0.28 V at rest, its falling-edge sink carries 3 uA, and C1 centres the gain at 39.3 mV/fC at tt.
+     - ``make crossings`` (``doc/crossings.rst``), rows ``gain`` and ``function``
