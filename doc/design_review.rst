@@ -101,7 +101,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - A clean-clone run of ``.ci/run`` on 8 cores used 247 CPU-minutes and the channel bench hit the sign-off tool's 30 minute time-out at every corner, because the sequencer as about 1,300 kit-cell transistors forced a 1 ns step through 8 to 25 us.
      - blocks every landing
      - The channel, threshold and recovery benches run the sequencer's gate netlist in d_cosim (Icarus) with kit buffers at its pins. The power bench keeps the kit cells at tt over a 2.5 us run. The start-up bench carries the front end without sequencers. Tolerances are set bench by bench.
-     - CI_TIME_PLACEHOLDER
+     - ``.ci/run`` on commit 9ea6b37 in a fresh clone: 266 s of wall time and 30 min 18 s of user time on 8 cores, with the peak bench (20 samples) as the slowest at one corner, about 4 minutes
    * - V2
      - held_peak with 20 samples spread to -61.3 and +56.3 mV at ss_cold. The class-A buffer pulled the pin down at 0.14 V/us after a reset, the two OTAs had 6 um2 pairs, and 16 fC read 4 to 17 mV low at ss_cold.
      - misses a row
@@ -111,7 +111,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - noise_trigger had 0.35 mV of margin at ss_cold, and stability_peak 46.6 deg at ff_hot before extraction.
      - costs margin
      - The baseline holder's output mirrors and splitter are four times wider (offset sigma 1.97 to 1.23 mV at tt). The peak loop gained a 390 fF lead across the charging degeneration.
-     - TRIGGER_PLACEHOLDER
+     - row ``noise_trigger`` (7.8, 5.6 and 5.9 mV at tt, ss_cold and ff_hot in the run of commit 9ea6b37), row ``stability_peak`` (56.2 deg at ff_hot on the extracted peak_core in that run, 61.6 deg on the schematic)
    * - V4
      - The shaper is active RC (two Miller op-amps with res_high_po feedback) where the specification names a CR-RC2 gm-C shaper.
      - departs from the specification
