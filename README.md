@@ -37,41 +37,41 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 9ea6b37, in a fresh clone with an empty HOME. The peak, droop, stability and core benches simulate peak_core from its extracted layout (the stability bench in its peak loop only) (Magic, capacitance only) and every other block from its schematic, and the other benches simulate every block from its schematic. The model is not built. `signoff/nespeak.toml` ended `SIGNOFF OPEN`, with the rows marked open standing in `signoff/pending` with their reason, and `signoff/peak_core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and both planted faults).
+Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 9ea6b37, in a fresh clone with an empty HOME. Every bench that instantiates peak_core simulates it from its extracted layout (Magic, capacitance only), and every other block from its schematic. In the table, "extracted core" marks such a figure, and "schematic" a figure with no peak_core in its circuit. The model is not built. `signoff/nespeak.toml` ended `SIGNOFF OPEN`, with the rows marked open standing in `signoff/pending` with their reason, and `signoff/peak_core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and both planted faults).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| enc (e- rms) | at most 450 | 324 | 298 | 375 | schematic | met |
-| enc_stretch (e- rms) | at most 300 | 324 | 298 | 375 | schematic | stretch, missed at tt and ff_hot |
-| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.43, 39.26, 39.36 | 35.48, 35.41, 35.74 | 43.99, 43.93, 44.00 | schematic | met |
-| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -5.4 to 17.5 | -15.1 to 16.4 | 0.5 to 18.8 | peak_core extracted | met |
-| droop, bleed off (mV in 20 us) | -2 to 2 | | | -0.38 | peak_core extracted | met |
-| bleed, bleed on (mV in 20 us) | at most 0 | | | -7.73 | peak_core extracted | met |
-| function_typical, function (mV) | 524 to 756 | 632.4 | 569.5 | 710.4 | schematic | met |
-| ready_small (us) | at most 3 | 2.27 | 2.31 | 2.16 | schematic | met |
-| ready_large (us) | at most 3 | 1.77 | 1.81 | 1.76 | schematic | met |
-| clear (us) | at most 1 | 0.27 | 0.24 | 0.28 | schematic | met |
-| idle_edges | at most 0 | 0 | 0 | 0 | schematic | met |
-| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 7.8 | 5.6 | 5.9 | schematic | met |
-| power (uW) | at most 140 | 88.4 | | | schematic | met |
+| enc (e- rms) | at most 450 | 324 | 298 | 375 | extracted core | met |
+| enc_stretch (e- rms) | at most 300 | 324 | 298 | 375 | extracted core | stretch, missed at tt and ff_hot |
+| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.43, 39.26, 39.36 | 35.48, 35.41, 35.74 | 43.99, 43.93, 44.00 | extracted core | met |
+| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -5.4 to 17.5 | -15.1 to 16.4 | 0.5 to 18.8 | extracted core | met |
+| droop, bleed off (mV in 20 us) | -2 to 2 |  |  | -0.38 | extracted core | met |
+| bleed, bleed on (mV in 20 us) | at most 0 |  |  | -7.73 | extracted core | met |
+| function_typical, function (mV) | 524 to 756 | 632.4 | 569.5 | 710.4 | extracted core | met |
+| ready_small (us) | at most 3 | 2.27 | 2.31 | 2.16 | extracted core | met |
+| ready_large (us) | at most 3 | 1.77 | 1.81 | 1.76 | extracted core | met |
+| clear (us) | at most 1 | 0.27 | 0.24 | 0.28 | extracted core | met |
+| idle_edges | at most 0 | 0 | 0 | 0 | extracted core | met |
+| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 7.8 | 5.6 | 5.9 | extracted core | met |
+| power (uW) | at most 140 | 88.4 |  |  | extracted core | met |
 | stability_csa (deg) | at least 45 | 108.7 | 103.7 | 125.1 | schematic | met |
 | stability_shaper (deg) | at least 45 | 52.6 | 53.9 | 51.6 | schematic | met |
 | stability_baseline (deg) | at least 45 | 80.5 | 82.0 | 79.6 | schematic | met |
-| stability_peak (deg) | at least 45 | 64.3 | 65.1 | 56.2 | peak_core extracted | met |
+| stability_peak (deg) | at least 45 | 64.3 | 65.1 | 56.2 | extracted core | met |
 | stability_buffer (deg) | at least 45 | 56.3 | 54.5 | 53.7 | schematic | met |
-| startup (ms) | at most 10 | 1.03 | 1.03 | 1.42 | schematic | met |
-| held_small_after_large (mV), project row | -20 to 20 | 6.4 | 3.3 | 8.5 | schematic | met |
-| ready_small_offset, vth raised by 6 mV (us), project row | at most 3 | 2.27 | 2.31 | 2.26 | schematic | met |
-| shot_noise (ratio), project row | at least 1 | 3.15 | 2.95 | 3.30 | schematic | met |
-| tail, 7 to 9.9 us after 0.8 to 16 fC (%), project row | -1 to 1 | 0.47 | 0.60 | 0.43 | schematic | met |
-| startup_csa_out, startup_corr (mV), project rows | -5 to 5 | within 0.003 | within 0.001 | within 0.003 | schematic | met |
-| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -2.53 to -0.94 | -4.06 to -2.57 | -1.30 to 0.07 | schematic | met |
-| power_armed (V), project row | at least 1.6 | 1.8 | | | schematic | met |
+| startup (ms) | at most 10 | 1.03 | 1.03 | 1.42 | extracted core | met |
+| held_small_after_large (mV), project row | -20 to 20 | 6.4 | 3.3 | 8.5 | extracted core | met |
+| ready_small_offset, vth raised by 6 mV (us), project row | at most 3 | 2.27 | 2.31 | 2.26 | extracted core | met |
+| shot_noise (ratio), project row | at least 1 | 3.15 | 2.95 | 3.30 | extracted core | met |
+| tail, 7 to 9.9 us after 0.8 to 16 fC (%), project row | -1 to 1 | 0.47 | 0.60 | 0.43 | extracted core | met |
+| startup_csa_out, startup_corr (mV), project rows | -5 to 5 | within 0.003 | within 0.001 | within 0.003 | extracted core | met |
+| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -2.53 to -0.94 | -4.06 to -2.57 | -1.30 to 0.07 | extracted core | met |
+| power_armed (V), project row | at least 1.6 | 1.8 |  |  | extracted core | met |
 | buffer_slew_rise, buffer_slew_fall (V/us), project rows | at least 1.5 | 2.33, 2.03 | 2.09, 1.94 | 2.57, 2.21 | schematic | met |
 | buffer_idle (uA), project row | at most 6 | 4.60 | 5.03 | 4.50 | schematic | met |
-| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.074 | -0.062 | -0.095 | peak_core extracted | met |
-| model_agreement, baseline_shift, linearity | | | | | | not built, open |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing | | | | | | not built, open |
+| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.074 | -0.062 | -0.095 | extracted core | met |
+| model_agreement, baseline_shift, linearity |  |  |  |  |  | not built, open |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing |  |  |  |  |  | not built, open |
 
 The drawn peak_core is 23,158 um2. That CI run took 266 s of wall time and 30 minutes 18 s of user time on 8 cores. The benches' own runs (from their run folders) took about 31 CPU-minutes, of which the peak bench took 11.5 (60 runs), trigger 6.9 (60 runs), recovery 5.6 (18 runs), power 1.5, startup 1.5 and channel 1.4, and every other bench less than a minute. The crossings of supply, temperature and passives are in `doc/crossings.rst`.
 
