@@ -9,16 +9,8 @@ nespeak recovery of a small hit just after a 16 fC hit
 vinj inj_source 0 pwl(0 0 {alone} 0 {alone + 2n} {small * 20m} {large} {small * 20m} {large + 2n} {small * 20m + 320m}
 + {large + after} {small * 20m + 320m} {large + after + 2n} {small * 40m + 320m})
 
-vclk clk_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
-rclk clk_source clk 100
-vrst rst_source 0 pwl(0 0 1u 0 1.002u {vdd})
-rrst rst_source rst_n 100
-.include channel_dut.inc
+.include clocked.inc
 xmicrocontroller vdd ready ack microcontroller
-.include ../rtl/sequencer_cosim.spice
-
-* the logic runs in d_cosim, so the analog tolerance can be relaxed
-.options reltol=1e-3
 
 .control
 set wr_singlescale
