@@ -4,18 +4,24 @@ nespeak hold droop with the bleed off and on
 .include threshold.inc
 .include front.inc
 
-* 0.8, 4 and 16 fC, 50 us apart
-vinj inj_source 0 pwl(0 0 2u 0 2.002u 16m 52u 16m 52.002u 96m 102u 96m 102.002u 416m)
+.param first=2u spacing=50u edge=2n fc=20m
+.param bleed_delay=0.35u bleed_back=24u reset_at=45u reset_length=1u
 
-* bleed off from 0.35 us after a hit, on again from 24 us, reset from 45 to 46 us
+* 0.8, 4 and 16 fC, 50 us apart (20 mV on 50 fF is 1 fC)
+vinj inj_source 0 pwl(0 0
++ {first} 0 {first + edge} {0.8 * fc}
++ {first + spacing} {0.8 * fc} {first + spacing + edge} {4.8 * fc}
++ {first + 2 * spacing} {4.8 * fc} {first + 2 * spacing + edge} {20.8 * fc})
+
+* bleed off after a hit and on again while the hold droops, then reset
 vbleed bleed_source 0 pwl(0 {vdd}
-+ 2.35u {vdd} 2.352u 0 26u 0 26.002u {vdd}
-+ 52.35u {vdd} 52.352u 0 76u 0 76.002u {vdd}
-+ 102.35u {vdd} 102.352u 0 126u 0 126.002u {vdd})
++ {first + bleed_delay} {vdd} {first + bleed_delay + edge} 0 {first + bleed_back} 0 {first + bleed_back + edge} {vdd}
++ {first + spacing + bleed_delay} {vdd} {first + spacing + bleed_delay + edge} 0 {first + spacing + bleed_back} 0 {first + spacing + bleed_back + edge} {vdd}
++ {first + 2 * spacing + bleed_delay} {vdd} {first + 2 * spacing + bleed_delay + edge} 0 {first + 2 * spacing + bleed_back} 0 {first + 2 * spacing + bleed_back + edge} {vdd})
 rbleed bleed_source bleed_en 100
-vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0
-+ 47u 0 47.002u {vdd} 48u {vdd} 48.002u 0
-+ 97u 0 97.002u {vdd} 98u {vdd} 98.002u 0)
+vreset reset_source 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0
++ {first + reset_at} 0 {first + reset_at + edge} {vdd} {first + reset_at + reset_length} {vdd} {first + reset_at + reset_length + edge} 0
++ {first + spacing + reset_at} 0 {first + spacing + reset_at + edge} {vdd} {first + spacing + reset_at + reset_length} {vdd} {first + spacing + reset_at + reset_length + edge} 0)
 rreset reset_source hold_reset 100
 
 xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak

@@ -4,8 +4,14 @@ nespeak conversion gain at 1, 4 and 16 fC, and the pulse tail after 0.8 to 16 fC
 .include front.inc
 .include threshold.inc
 
-* hits of 0.8, 1, 4 and 16 fC, 10 us apart
-vinj inj_source 0 pwl(0 0 5u 0 5.002u 16m 15u 16m 15.002u 36m 25u 36m 25.002u 116m 35u 116m 35.002u 436m)
+.param first=5u spacing=10u edge=2n fc=20m
+
+* hits of 0.8, 1, 4 and 16 fC, 10 us apart (20 mV on 50 fF is 1 fC)
+vinj inj_source 0 pwl(0 0
++ {first} 0 {first + edge} {0.8 * fc}
++ {first + spacing} {0.8 * fc} {first + spacing + edge} {1.8 * fc}
++ {first + 2 * spacing} {1.8 * fc} {first + 2 * spacing + edge} {5.8 * fc}
++ {first + 3 * spacing} {5.8 * fc} {first + 3 * spacing + edge} {21.8 * fc})
 
 .include peak_load.inc
 

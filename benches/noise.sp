@@ -4,8 +4,10 @@ nespeak equivalent noise charge from .noise
 .include front.inc
 .include threshold.inc
 
-* a 1 fC hit at 5 us for the pulse gain, and a test current at in for the transfer of the leakage
-vinj inj_source 0 pwl(0 0 5u 0 5.002u 20m)
+.param hit=5u edge=2n fc=20m
+
+* a 1 fC hit for the pulse gain, and a test current at in for the transfer of the leakage
+vinj inj_source 0 pwl(0 0 {hit} 0 {hit + edge} {fc})
 itest 0 in dc 0 ac 1
 
 .include peak_load.inc

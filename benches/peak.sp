@@ -4,22 +4,30 @@ nespeak held peak at 16, 0.8, 8, 2 and 4 fC
 .include threshold.inc
 .include front.inc
 
-* hits 8 us apart, large before small so that a reset residue shows
-vinj inj_source 0 pwl(0 0 3u 0 3.002u 320m 11u 320m 11.002u 336m 19u 336m 19.002u 496m 27u 496m 27.002u 536m 35u 536m 35.002u 616m)
+.param first=3u spacing=8u edge=2n fc=20m
+.param bleed_delay=0.35u reset_at=5.5u reset_length=0.5u
 
-* bleed off 0.35 us after each hit, reset from 5.5 to 6 us, bleed on again after it
+* hits 8 us apart, large before small so that a reset residue shows (20 mV on 50 fF is 1 fC)
+vinj inj_source 0 pwl(0 0
++ {first} 0 {first + edge} {16 * fc}
++ {first + spacing} {16 * fc} {first + spacing + edge} {16.8 * fc}
++ {first + 2 * spacing} {16.8 * fc} {first + 2 * spacing + edge} {24.8 * fc}
++ {first + 3 * spacing} {24.8 * fc} {first + 3 * spacing + edge} {26.8 * fc}
++ {first + 4 * spacing} {26.8 * fc} {first + 4 * spacing + edge} {30.8 * fc})
+
+* bleed off after each hit, reset, bleed on again after the reset
 vbleed bleed_source 0 pwl(0 {vdd}
-+ 3.35u {vdd} 3.352u 0 9u 0 9.002u {vdd}
-+ 11.35u {vdd} 11.352u 0 17u 0 17.002u {vdd}
-+ 19.35u {vdd} 19.352u 0 25u 0 25.002u {vdd}
-+ 27.35u {vdd} 27.352u 0 33u 0 33.002u {vdd}
-+ 35.35u {vdd} 35.352u 0 41u 0 41.002u {vdd})
++ {first + bleed_delay} {vdd} {first + bleed_delay + edge} 0 {first + reset_at + reset_length} 0 {first + reset_at + reset_length + edge} {vdd}
++ {first + spacing + bleed_delay} {vdd} {first + spacing + bleed_delay + edge} 0 {first + spacing + reset_at + reset_length} 0 {first + spacing + reset_at + reset_length + edge} {vdd}
++ {first + 2 * spacing + bleed_delay} {vdd} {first + 2 * spacing + bleed_delay + edge} 0 {first + 2 * spacing + reset_at + reset_length} 0 {first + 2 * spacing + reset_at + reset_length + edge} {vdd}
++ {first + 3 * spacing + bleed_delay} {vdd} {first + 3 * spacing + bleed_delay + edge} 0 {first + 3 * spacing + reset_at + reset_length} 0 {first + 3 * spacing + reset_at + reset_length + edge} {vdd}
++ {first + 4 * spacing + bleed_delay} {vdd} {first + 4 * spacing + bleed_delay + edge} 0 {first + 4 * spacing + reset_at + reset_length} 0 {first + 4 * spacing + reset_at + reset_length + edge} {vdd})
 rbleed bleed_source bleed_en 100
-vreset reset_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0
-+ 8.5u 0 8.502u {vdd} 9u {vdd} 9.002u 0
-+ 16.5u 0 16.502u {vdd} 17u {vdd} 17.002u 0
-+ 24.5u 0 24.502u {vdd} 25u {vdd} 25.002u 0
-+ 32.5u 0 32.502u {vdd} 33u {vdd} 33.002u 0)
+vreset reset_source 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0
++ {first + reset_at} 0 {first + reset_at + edge} {vdd} {first + reset_at + reset_length} {vdd} {first + reset_at + reset_length + edge} 0
++ {first + spacing + reset_at} 0 {first + spacing + reset_at + edge} {vdd} {first + spacing + reset_at + reset_length} {vdd} {first + spacing + reset_at + reset_length + edge} 0
++ {first + 2 * spacing + reset_at} 0 {first + 2 * spacing + reset_at + edge} {vdd} {first + 2 * spacing + reset_at + reset_length} {vdd} {first + 2 * spacing + reset_at + reset_length + edge} 0
++ {first + 3 * spacing + reset_at} 0 {first + 3 * spacing + reset_at + edge} {vdd} {first + 3 * spacing + reset_at + reset_length} {vdd} {first + 3 * spacing + reset_at + reset_length + edge} 0)
 rreset reset_source hold_reset 100
 
 xpeak vdd 0 sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak

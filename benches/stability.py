@@ -79,9 +79,9 @@ chold hold 0 10p
 # The baseline loop is opened between the baseline's corr output and the shaper's corr input,
 # which are ports, so it needs no device.
 BREAKS = [
-    Break("csa_pm_deg", "csa", "csa", "xin", 1, "xcsa", FRONT),
-    Break("shaper_pm_deg", "shaper integrator", "shaper", "xa1", 1, "xshaper", FRONT),
-    Break("shaper_pm_deg", "shaper gain stage", "shaper", "xc1n", 1, "xshaper", FRONT),
+    Break("csa_pm_deg", "csa", "csa", "xinput", 1, "xcsa", FRONT),
+    Break("shaper_pm_deg", "shaper integrator", "shaper", "xintegrator_input", 1, "xshaper", FRONT),
+    Break("shaper_pm_deg", "shaper gain stage", "shaper", "xgain_feedback", 1, "xshaper", FRONT),
     Break("baseline_pm_deg", "baseline", "", "", 0, "", FRONT),
     Break("peak_pm_deg", "peak at the bleed", "peak_core", "xcharge", 1, "xpeak", PEAK.replace("{sink}", "0")),
     Break("peak_pm_deg", "peak at 3 uA", "peak_core", "xcharge", 1, "xpeak", PEAK.replace("{sink}", "3u")),

@@ -5,8 +5,10 @@ nespeak small hit against a raised threshold
 .include microcontroller.inc
 xmicrocontroller vdd ready ack microcontroller
 
-* 0.75 fC at 3 us
-vinj inj_source 0 pwl(0 0 3u 0 3.002u 15m)
+.param hit=3u edge=2n fc=20m
+
+* 0.75 fC (20 mV on 50 fF is 1 fC)
+vinj inj_source 0 pwl(0 0 {hit} 0 {hit + edge} {0.75 * fc})
 
 .include clocked.inc
 

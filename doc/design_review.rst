@@ -18,7 +18,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - Transconductors that see the full swing are degenerated with res_high_po and sized to slew 1.5 V/us, within a 10 uA shaper budget.
      - rows ``gain`` (the gain bench sends 1, 4 and 16 fC) and ``function``
    * - R2
-     - The peak_core loop gain follows the charging PMOS current, from 15 nS at the 0.5 nA bleed to 115 uS at 3 uA. A loop given 45 deg at idle has about 1 deg while tracking at ss_cold.
+     - The peak_core loop gain follows the charging PMOS current, from 15 nS at the bleed current to 115 uS at 3 uA. A loop given 45 deg at idle has about 1 deg while tracking at ss_cold.
      - misses a row
      - The loop is compensated at the 3 uA point, and its margin is judged at both points.
      - row ``stability_peak`` (stability bench, bleed alone and a 3 uA sink), row ``held_peak``

@@ -20,8 +20,8 @@ xsequencer dvdd dvss clk rst_n disc ack ready pileup bleed_en hold_reset sequenc
 
 * wire loads
 cw_csa_out csa_out vss 15f   $ csa to shaper
-cw_sh_out sh_out vss 40f     $ shaper to four inputs across the core
-cw_vbl vbl vss 30f           $ pin to baseline and reset switch
+cw_sh_out sh_out vss 40f   $ shaper to four inputs across the core
+cw_vbl vbl vss 30f   $ pin to baseline and reset switch
 cw_vth vth vss 20f
 cw_disc disc dvss 10f
 cw_bleed_en bleed_en dvss 15f

@@ -52,7 +52,7 @@ xc_pull gate pull_gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, large 
 
 * Feedback is taken ahead of the isolation resistor, so the resistor and the 10 pF pin load give
 * the loop its zero and carry no current once the pin has settled.
-xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=14   $ 13k sets the loop zero, and 0.13 us with the pin load
+xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=14   $ 13 kOhm sets the loop zero, and 0.13 us with the pin load
 cw_out out vss 5f
 
 .ends hold_buffer

@@ -6,7 +6,7 @@
 xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source unit, l=8 because the sources set most of the offset
 xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cascode diode terminating the 0.5 uA bias
 xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA for the nmos bias, l=20 bins fail the ss model check
-xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide, so the bleed stack sits near 0.5 nA
+xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ wide, so the bleed stack runs in weak inversion
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ 6x the sink, about 0.75 uA, below the 1 uA of the sources at every corner
 
 * folded-cascode ota
@@ -37,7 +37,7 @@ xmirror_diode2 mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58
 xmirror_out1 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirror_out2 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA
-xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
+xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
 xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75   $ 90 fF sets the crossover at the 3 uA point
 
 * gate load
@@ -46,46 +46,46 @@ xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=6.75 l=6.75   $ 90 fF sets the cro
 * saturates once the charging current is large. Past the peak it returns the gate to the bleed
 * level faster than the ota alone, which limits the overshoot of small hits.
 xload_tail load_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ 0.36 of the sink, about 40 nA
-xload_gate gate gate load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ its offset is divided by the ota gain
-xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ twin of the gate side
-xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
-xload_mirror gate load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small mirror
+xload_gate gate gate load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ its offset is divided by the ota gain
+xload_ref load_mid replica load_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ twin of the gate side
+xload_diode load_mid load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xload_mirror gate load_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the charging device
 xreplica_top replica nbias replica_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ copy of the bleed stack
-xreplica_bottom replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ copy of the bleed stack
+xreplica_bottom replica_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xc_replica replica vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5   $ keeps the replica quiet
 
 * one-way charging device
-xr_degen vdd source vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50k holds the charging gm near 15 uS at 3 uA
+xr_degen vdd source vss sky130_fd_pr__res_high_po w=0.35 l=50   $ 50 kOhm holds the charging gm near 15 uS at 3 uA
 xc_degen source vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14   $ 390 fF bypasses the degeneration above 9 MHz, phase lead at 3 uA
 xcharge hold gate source vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 3 uA with the gate above 0.25 V at ss_cold
 
 * hold capacitor
-* The 40k in series with the capacitor gives the loop its zero (2 MHz), so the charging gate
+* The 40 kOhm in series with the capacitor gives the loop its zero (2 MHz), so the charging gate
 * carries only 90 fF and swings fast enough not to overshoot at the peak. A larger resistor
 * makes the capacitor lag the input by its time constant and holds large hits short.
-xc_hold hold bottom sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pf, droop and charge injection budget
-xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ 40k sets the loop zero
+xc_hold hold bottom sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, droop and charge injection budget
+xr_zero bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=42   $ 40 kOhm sets the loop zero
 
 * bleed
 * The bleed gate is switched rather than its source, because a minimum switch in series still
 * passes about 150 pA when off. The clamp keeps the falling gate from pulling the stack middle
 * below ground, where the top half would conduct again.
-xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ about 0.5 nA, two l=15 units for length
+xbleed_top hold bleed_gate bleed_mid vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ bleed of about 0.7 nA at tt, two l=15 units for length
 xbleed_bottom bleed_mid bleed_gate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ l=20 bins fail the ss model check
-xbleed_pass bleed_gate bleed_en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ passes the bias while bleed_en is high
-xbleed_off bleed_gate bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ grounds the bleed gate otherwise
-xbleed_clamp bleed_mid bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds the stack middle at vss, the gate edge kicks it below ground
-xbleed_inv_p bleed_n bleed_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
-xbleed_inv_n bleed_n bleed_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+xbleed_pass bleed_gate bleed_en nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes the bias while bleed_en is high
+xbleed_off bleed_gate bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ grounds the bleed gate otherwise
+xbleed_clamp bleed_mid bleed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds the stack middle at vss, the gate edge kicks it below ground
+xbleed_inv_p bleed_n bleed_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbleed_inv_n bleed_n bleed_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset to ref
-xreset hold hold_reset ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 6k at ss_cold
+xreset hold hold_reset ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 6 kOhm at ss_cold
 xreset_zero bottom hold_reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ shorts the zero resistor during reset
-xinv_p reset_n hold_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
-xinv_n reset_n hold_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum inverter
+xinv_p reset_n hold_reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n reset_n hold_reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * The charging gate is pulled to vdd during reset because the loop would otherwise fight the switch
 * whenever in sits above ref.
-xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak pull-up, the ota sinks at most 0.75 uA
+xgate_off gate reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak pull-up, the ota sinks at most 0.75 uA
 
 .ends peak_core

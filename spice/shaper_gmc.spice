@@ -3,13 +3,13 @@
 * degenerated transconductor unit, 0.5 uA tail
 .subckt shaper_transconductor vdd vss inp inn out nb
 xtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdegp sp tail vss sky130_fd_pr__res_high_po w=0.35 l=860   $ 0.2 v at 0.25 uA, all the tail room at ss_cold
+xdegp sp tail vss sky130_fd_pr__res_high_po w=0.35 l=860   $ 0.2 V at 0.25 uA, all the tail room at ss_cold
 xdegn sn tail vss sky130_fd_pr__res_high_po w=0.35 l=860
 xpairp mirror inp sp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpairn out inn sn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xloadr1 vdd ms vss sky130_fd_pr__res_high_po w=0.35 l=430   $ 0.1 v, what the pmos threshold leaves at ss_cold
+xloadr1 vdd ms vss sky130_fd_pr__res_high_po w=0.35 l=430   $ 0.1 V, what the pmos threshold leaves at ss_cold
 xloadr2 vdd os vss sky130_fd_pr__res_high_po w=0.35 l=430
-xload1 mirror mirror ms vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16   $ wide, 1.05 v gate drive at ss_cold
+xload1 mirror mirror ms vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16   $ wide, 1.05 V gate drive at ss_cold
 xload2 out mirror os vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 .ends shaper_transconductor
 
@@ -19,14 +19,14 @@ xload2 out mirror os vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 p
 xpb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA reference unit
 xpnb nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA into the nmos diode
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.5 uA unit for every sink
-xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ about 2 meg, filter corner near 20 khz
-xcnb vss nbf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ about 3.5 pf gate capacitor
+xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ about 2 MOhm, filter corner near 20 kHz
+xcnb vss nbf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ about 3.5 pF gate capacitor
 
 * integrator reference, 0.6 vdd
 xrh1 vdd vh vss sky130_fd_pr__res_high_po w=0.35 l=2000   $ raised from half the supply for the transconductor tails
 xrh2 vh vss vss sky130_fd_pr__res_high_po w=0.35 l=3000
 xrref vh ref vss sky130_fd_pr__res_high_po w=0.35 l=3000
-xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pf
+xcref vss ref vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pF
 
 * filter bias and reference
 * The transconductor tails move with the signal and couple into their bias and reference gates. A
@@ -84,8 +84,8 @@ xam am am vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32
 xao ao am vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 xaout v1 ao vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xasink v1 nbf vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74   $ three units, 1.5 uA
-xcca v1 ao sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ miller, 0.8 pf against the transconductor gates on v1
-xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2   $ 0.66 pf, v1 stays inside the transconductor range
+xcca v1 ao sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ miller, 0.8 pF against the transconductor gates on v1
+xc1 v1 sum sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2   $ 0.66 pF, v1 stays inside the transconductor range
 xr1 v1 sum vss sky130_fd_pr__res_high_po w=0.35 l=589
 
 * first lossy integrator, gain two, inverting
@@ -121,7 +121,7 @@ xa_loss_load4 p1 a_loss_mirror a_loss_os vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf
 xb_in1 vdd vss fref p1 p2 fnbf shaper_transconductor
 xcb p2 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
-* p2 shifted about 0.15 v down, so the gain stage pair keeps its drains saturated at ss_cold
+* p2 shifted about 0.15 V down, so the gain stage pair keeps its drains saturated at ss_cold
 xb_shift p2 fref shift_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xb_shift_r shift_source vss vss sky130_fd_pr__res_high_po w=0.35 l=2325   $ degenerated, a bare mirror sink was the largest single noise term
 
@@ -144,10 +144,10 @@ xcm cm cm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16
 xco co cm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 xcout out co vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xcsink out nbf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16   $ two units, 1 uA for the falling edge
-xccc out cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pf
-xrz cz co vss sky130_fd_pr__res_high_po w=0.35 l=130   $ 120 kohm, moves the miller zero out of the loop band
-xr3 out fb vss sky130_fd_pr__res_high_po w=0.35 l=3230   $ 3 meg
-xc3 out fb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 0.08 pf, phase lead for the gain stage loop
+xccc out cz sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pF
+xrz cz co vss sky130_fd_pr__res_high_po w=0.35 l=130   $ 120 kOhm, moves the miller zero out of the loop band
+xr3 out fb vss sky130_fd_pr__res_high_po w=0.35 l=3230   $ 3 MOhm
+xc3 out fb sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 0.08 pF, phase lead for the gain stage loop
 xrgt vdd fb vss sky130_fd_pr__res_high_po w=0.35 l=1382
 xrgb fb vss vss sky130_fd_pr__res_high_po w=0.35 l=1817
 

@@ -34,7 +34,7 @@ A larger gate capacitor lowers the 3 uA crossover and helps its margin, but slow
 
 ## Widening the bleed stack gave little current
 
-Widening the three l=15 bleed devices from 0.42 to 0.7 um raised the bleed only from about 0.3 to 0.33 nA at tt (0.41 nA at ff_hot), because the narrow bin carries more current for its width. The stack and its replica are now two l=15 units. The droop bench (`signoff sim signoff/nespeak.toml droop --corner ff_hot`) then gave -7.4 mV in 20 us with the bleed on, 0.66 nA at cap low, and -0.37 mV with it off.
+Widening the three l=15 bleed devices from 0.42 to 0.7 um raised the bleed by only about a tenth, because the narrow bin carries more current for its width. The stack and its replica are now two l=15 units. The droop bench (`signoff sim signoff/nespeak.toml droop --corner ff_hot`) then gave -7.4 mV in 20 us with the bleed on and -0.37 mV with it off.
 
 ## Class-A pull-down held the pin high after a reset
 

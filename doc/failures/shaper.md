@@ -18,7 +18,7 @@ With both RC poles in front of the gain stage, the stage's own input and resisto
 
 ## Pole-zero capacitor ratio moved over the capacitor corners
 
-The pole-zero capacitor was one 25.5 um square against the 9 um square of Cf. The kit's cap_mim_m3_1 adds a width offset to each side (0.15 um typical, 0.245 um at cap high, 0.055 um at cap low), so the ratio was 7.86 at typical, 7.76 at cap high and 7.97 at cap low, against a current ratio of 7.99 in the copy of the reset. With the reset mirror fixed (see the csa notes), the largest deviation of sh_out from its level before the hit, 7 to 9.9 us after hits of 0.8 to 16 fC, was 0.64% of the peak at tt, 0.93% at ss_cold and 0.45% at ff_hot (`signoff sim signoff/nespeak.toml gain --corner tt,ss_cold,ff_hot`). The capacitor is now eight units equal to Cf, so the offset cancels in the ratio, and the tail fell to 0.46%, 0.58% and 0.42%. C1 was widened from 11.2 to 11.4 um to bring the gain back to 40.0 mV/fC at tt.
+The pole-zero capacitor was one 25.5 um square against the 9 um square of Cf. The kit's cap_mim_m3_1 adds a width offset to each side (0.15 um typical, 0.245 um at cap high, 0.055 um at cap low), so the ratio was 7.86 at typical, 7.76 at cap high and 7.97 at cap low, against a current ratio of 7.99 in the copy of the reset. With the reset mirror fixed (see the csa notes), the largest deviation of sh_out from its level before the hit, 7 to 9.9 us after hits of 0.8 to 16 fC, was 0.64% of the peak at tt, 0.93% at ss_cold and 0.45% at ff_hot (`signoff sim signoff/nespeak.toml gain --corner tt,ss_cold,ff_hot`). The capacitor is now eight units equal to Cf, so the offset cancels in the ratio, and the tail fell to 0.46%, 0.58% and 0.42%. C1 (xintegrator_cap) was widened from 11.2 to 11.4 um to bring the gain back to 40.0 mV/fC at tt.
 
 The tail that remains is largest after small hits and at ss_cold. There the copy's output units sit at the shaper's summing node (0.81 V) and the csa's output unit at the csa input (0.57 V), and the current ratio of the two mirrors differs by 2.3% through their output conductance. Before the capacitor change, self-cascoded mirror units (an l=8 device under a w=2 l=0.5 device on the same gate) were tried in the csa and the copy. They made the tail larger at every corner (0.80%, 1.02% and 0.69% against 0.64%, 0.93% and 0.45%, same command), so they were not kept.
 
@@ -48,13 +48,13 @@ The gain bench's deck at ss_cold_rc_low was run again from its run folder, under
 | Node | 1 fC (mV/fC) | 16 fC (mV/fC) | 16 fC / 1 fC |
 |---|---|---|---|
 | csa_out, 0.1 us after the hit | -4.42 | -4.35 | 0.984 |
-| v1, charge integrator | 18.04 | 17.69 | 0.981 |
-| p1, passive pole | 12.53 | 12.37 | 0.987 |
+| integrator, charge integrator | 18.04 | 17.69 | 0.981 |
+| pole, passive pole | 12.53 | 12.37 | 0.987 |
 | sh_out, gain stage | 45.46 | 48.05 | 1.057 |
 
-The stages ahead of the gain stage compressed by 1 to 2%, about as much as at tt, and the pole-zero copy followed the csa reset at every amplitude (the tail after 16 fC was the smallest of the four, 0.09%). The whole rise came from the gain stage, whose peak ratio of sh_out to p1 grew by 7.1% from 1 fC to 16 fC. The pmos threshold at ss and -40 C is 1.15 V, and the gain stage's mirror (w=4 l=4 at 0.5 uA) needed 1.23 V of source-gate voltage, so the drains of the nmos pair sat at 0.39 V with a 1.62 V supply. The pair's common source sat at 0.21 V and followed p1 up to 0.36 V at the peak of a 16 fC pulse, which left 0.03 V across the pair (0.18 V at rest). Both pair devices left saturation near the peak, the first stage's gain collapsed there, and the output lagged on its rising edge and overshot after it. At 1.98 V the pair keeps about 0.39 V at rest, so it stayed saturated.
+The stages ahead of the gain stage compressed by 1 to 2%, about as much as at tt, and the pole-zero copy followed the csa reset at every amplitude (the tail after 16 fC was the smallest of the four, 0.09%). The whole rise came from the gain stage, whose peak ratio of sh_out to pole grew by 7.1% from 1 fC to 16 fC. The pmos threshold at ss and -40 C is 1.15 V, and the gain stage's mirror (w=4 l=4 at 0.5 uA) needed 1.23 V of source-gate voltage, so the drains of the nmos pair sat at 0.39 V with a 1.62 V supply. The pair's common source sat at 0.21 V and followed pole up to 0.36 V at the peak of a 16 fC pulse, which left 0.03 V across the pair (0.18 V at rest). Both pair devices left saturation near the peak, the first stage's gain collapsed there, and the output lagged on its rising edge and overshot after it. At 1.98 V the pair keeps about 0.39 V at rest, so it stayed saturated.
 
-The mirror is now w=16 l=2 (w/l 8, nearer weak inversion), which puts cm at 0.49 V at ss_cold_rc_low. The pair keeps 0.28 V at rest and at least 0.06 V through the 16 fC pulse. The output device was widened to w=40 l=2 so that its gate stays near the mirror level. With this alone the gain at ss_cold_rc_low was 45.46, 45.27 and 46.02 mV/fC at 1, 4 and 16 fC. The remaining rise showed on the falling edge, which after 16 fC fell more slowly than the scaled 1 fC pulse at the short time constants of res low and cap low, with the 2 uA sink doing the pull-down. The sink is now 3 uA (three devices of two units), which gave 45.19, 44.98 and 45.45 mV/fC (C1 still 11.4 um, the sink then one six-finger device). C1 then went from 11.4 to 11.6 um, which lowered every gain by about 1.6% and put tt at 39.26 to 39.43 mV/fC.
+The mirror is now w=16 l=2 (w/l 8, nearer weak inversion), which puts gain_mirror at 0.49 V at ss_cold_rc_low. The pair keeps 0.28 V at rest and at least 0.06 V through the 16 fC pulse. The output device was widened to w=40 l=2 so that its gate stays near the mirror level. With this alone the gain at ss_cold_rc_low was 45.46, 45.27 and 46.02 mV/fC at 1, 4 and 16 fC. The remaining rise showed on the falling edge, which after 16 fC fell more slowly than the scaled 1 fC pulse at the short time constants of res low and cap low, with the 2 uA sink doing the pull-down. The sink is now 3 uA (three devices of two units), which gave 45.19, 44.98 and 45.45 mV/fC (C1 still 11.4 um, the sink then one six-finger device). C1 then went from 11.4 to 11.6 um, which lowered every gain by about 1.6% and put tt at 39.26 to 39.43 mV/fC.
 
 The figures after the change come from the crossings command above (gain, all seven corners), `signoff sim signoff/nespeak.toml gain noise stability trigger --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim benches/crossings.toml channel --corner ss_cold_rc_low`.
 
@@ -78,4 +78,4 @@ The figures after the change come from the crossings command above (gain, all se
 
 The channel held 716.2 mV for 16 fC at ss_cold_rc_low. The added 1 uA of sink current raised the channel's idle power at tt from 86.62 to 88.44 uW (`signoff sim signoff/nespeak.toml power --corner tt`). The gain still rises by 1.2% from 4 fC to 16 fC at ss_cold_rc_low and by 0.9% at ss_cold.
 
-Three other changes were tried and not kept. A mirror of w=32 l=2 with an output device of w=80 made the rise larger at every corner (47.62 mV/fC at 16 fC at ss_cold_rc_low, 46.97 at ff_hot), because of the added capacitance at co. A longer pair (w=10 l=4) changed no figure by more than 0.15 mV/fC. A degenerated pair with split 1 uA tails and about 70 kOhm between the sources, with the same mirror, gave 44.58 to 45.06 mV/fC at ss_cold_rc_low but raised enc to 328, 302 and 379 e- and rice_mv to 11.20, 9.27 and 14.46 mV (C1 still at 11.4 um). With split tails the noise of each tail reaches the pair differentially, which is the likely cause.
+Three other changes were tried and not kept. A mirror of w=32 l=2 with an output device of w=80 made the rise larger at every corner (47.62 mV/fC at 16 fC at ss_cold_rc_low, 46.97 at ff_hot), because of the added capacitance at gain_drain. A longer pair (w=10 l=4) changed no figure by more than 0.15 mV/fC. A degenerated pair with split 1 uA tails and about 70 kOhm between the sources, with the same mirror, gave 44.58 to 45.06 mV/fC at ss_cold_rc_low but raised enc to 328, 302 and 379 e- and rice_mv to 11.20, 9.27 and 14.46 mV (C1 still at 11.4 um). With split tails the noise of each tail reaches the pair differentially, which is the likely cause.
