@@ -4,7 +4,7 @@ CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
 MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff check typical crossings clean
+.PHONY: all sequencer layout test signoff check typical crossings plots clean
 
 all: sequencer layout
 
@@ -30,6 +30,12 @@ build/layout/peak_core.gds: layout/peak_core.py spice/peak_core.spice
 
 doc/peak_core.png: build/layout/peak_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# the datasheet's curves, from the run folder that `make check` leaves
+RUN ?= build/signoff/nespeak
+
+plots: doc/peak_core.png
+	python3 doc/plots.py $(RUN) doc
 
 test:
 	python3 -m pytest -q tests
