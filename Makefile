@@ -4,7 +4,7 @@ CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
 MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff check typical crossings clean
+.PHONY: all sequencer layout test signoff check typical crossings flow clean
 
 all: sequencer layout
 
@@ -53,6 +53,10 @@ crossings: all
 	        > build/crossings/$$bench.log 2>&1 || status=1; \
 	    cat build/crossings/$$bench.log; \
 	done; exit $$status
+
+# the sequencer through the kit's OpenROAD flow, in build/flow
+flow:
+	python3 flow/run.py
 
 clean:
 	rm -rf build

@@ -93,11 +93,15 @@ The tests, then every sign-off configuration in `signoff/` on a build made from 
 
     make check
 
+The sequencer through the stock OpenROAD-flow-scripts flow on sky130hd, from `rtl/sequencer.sv` (read by read_slang) to a routed layout in `build/flow`, with its worst setup and hold slack at the slow and fast corners, its DRC and antenna violations, its area and its cell count:
+
+    make flow
+
 Each block's shortest bench at the crossings of supply, temperature and passives, outside CI (`doc/crossings.rst` has the last run):
 
     make crossings
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
+`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
 
 The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
 
