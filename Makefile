@@ -4,9 +4,9 @@ CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
 MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout test signoff check typical crossings clean
+.PHONY: all sequencer layout model test signoff check typical crossings clean
 
-all: sequencer layout
+all: sequencer layout model
 
 sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp
 
@@ -21,6 +21,12 @@ build/sequencer/sequencer.v: build/sequencer/sequencer.spice
 build/sequencer/sequencer.vvp: build/sequencer/sequencer.v
 	printf '`timescale 1ns / 1ps\n' | cat - $< > build/sequencer/sequencer_timed.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer -o $@ -l $(MODELS)/primitives.v -l $(MODELS)/sky130_fd_sc_hd.v build/sequencer/sequencer_timed.v
+
+model: build/model/nespeak.osdi
+
+build/model/nespeak.osdi: model/nespeak.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 layout: build/layout/peak_core.gds
 
