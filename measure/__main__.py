@@ -147,6 +147,36 @@ def channel(folder, idle_from, idle_to):
     report("clear_us", max(clears) * 1e6)
 
 
+def pileup(folder, period):
+    table = read(folder / "pileup.txt")
+    time = column(table, "time")
+    disc, ready, pileup, bleed = (column(table, f"v({name})") for name in ("xdut.disc", "ready", "pileup", "xdut.bleed_en"))
+    half = 0.5 * column(table, "v(vdd)")
+    hits = _hits(table)
+    if len(hits) != 3:
+        raise MeasureError(f"the pileup bench needs three hits, not {len(hits)}")
+    single, first = hits[0][0], hits[1][0]
+
+    # disc widths, against the sequencer's count
+    for name, start, end in (("single", single, first), ("double", first, time[-1])):
+        rise = waveform.first_crossing(time, disc, half, start=start)
+        fall = waveform.first_crossing(time, disc, half, rising=False, start=rise)
+        if fall > end:
+            raise MeasureError(f"disc of the {name} hit is still high at {end:.4g} s")
+        report(f"disc_{name}_us", (fall - rise) * 1e6)
+
+    rises = waveform.crossings(time, pileup, half, rising=True, start=single)
+    report("single_flags", float(np.count_nonzero(rises < first)))
+
+    # the double is flagged before ready falls, and the flag clears at re-arm
+    ready_rise = waveform.first_crossing(time, ready, half, start=first)
+    ready_fall = waveform.first_crossing(time, ready, half, rising=False, start=ready_rise)
+    report("double_flags", float(np.count_nonzero((rises >= first) & (rises < ready_fall))))
+    rearm = waveform.first_crossing(time, bleed, half, start=ready_fall)
+    falls = waveform.crossings(time, pileup, half, rising=False, start=first)
+    report("rearm_clears", float(np.count_nonzero(np.abs(falls - rearm) < period)))
+
+
 def recovery(folder):
     table = read(folder / "recovery.txt")
     time, hold, ready, reference = (column(table, name) for name in ("time", "v(hold)", "v(ready)", "v(vbl)"))
@@ -208,6 +238,8 @@ def main(arguments=None):
     command.add_argument("--tail-from", type=float, required=True)
     command.add_argument("--tail-to", type=float, required=True)
     commands.add_parser("recovery")
+    command = commands.add_parser("pileup")
+    command.add_argument("--period", type=float, required=True)
     command = commands.add_parser("peak")
     command.add_argument("--read-delay", type=float, required=True)
     command.add_argument("--window", type=float, required=True)

@@ -2,7 +2,8 @@
 
 module sequencer #(
     parameter int WAIT_CYCLES = 12,
-    parameter int QUIET_CYCLES = 4
+    parameter int QUIET_CYCLES = 4,
+    parameter int PILEUP_CYCLES = 43
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -77,18 +78,33 @@ module sequencer #(
     // state machine
     localparam int COUNT_BITS = $clog2(WAIT_CYCLES + 1);
 
+    localparam int HIGH_BITS = $clog2(PILEUP_CYCLES + 1);
+
     logic [COUNT_BITS-1:0] count;
     wire quiet = ~disc_sync & ~ack_sync;
+
+    // time over threshold, in cycles of synchronised disc high since it last rose
+    // A single hit of up to 16 fC keeps disc high for at most 4.0 us (ss_cold), so a disc
+    // still high after PILEUP_CYCLES holds a second hit that arrived before the first fell.
+    logic [HIGH_BITS-1:0] high_count;
+    wire long_high = disc_sync & (high_count == HIGH_BITS'(PILEUP_CYCLES - 1));
 
     always_ff @(posedge state_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             state      <= RESET;
             count      <= '0;
+            high_count <= '0;
             ready      <= 1'b0;
             pileup     <= 1'b0;
             bleed_en   <= 1'b0;
             hold_reset <= 1'b1;
         end else begin
+            if (!disc_sync) begin
+                high_count <= '0;
+            end else if (high_count != HIGH_BITS'(PILEUP_CYCLES - 1)) begin
+                high_count <= high_count + 1'b1;
+            end
+
             case (state)
                 RESET, CLEAR: begin
                     if (!quiet) begin
@@ -113,7 +129,7 @@ module sequencer #(
                 end
 
                 WAIT: begin
-                    if (disc_rise) pileup <= 1'b1;
+                    if (disc_rise | long_high) pileup <= 1'b1;
                     if (count != COUNT_BITS'(WAIT_CYCLES - 1)) begin
                         count <= count + 1'b1;
                     end else if (!ack_sync) begin
@@ -123,7 +139,7 @@ module sequencer #(
                 end
 
                 READY: begin
-                    if (disc_rise) pileup <= 1'b1;
+                    if (disc_rise | long_high) pileup <= 1'b1;
                     if (ack_sync) begin
                         state      <= CLEAR;
                         count      <= '0;

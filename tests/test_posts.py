@@ -278,3 +278,56 @@ def test_recovery_needs_three_hits(tmp_path):
     (tmp_path / "recovery.txt").write_text("\n".join([table[0], *rows]) + "\n")
     with pytest.raises(MeasureError):
         post.recovery(tmp_path)
+
+
+def pileup_table(tmp_path, flag=(16.9e-6, 18.7e-6), single_flag=False, hits=3):
+    time = np.linspace(0, 19.5e-6, 19501)
+    steps = [(2e-6, 0.32), (12e-6, 0.16), (14e-6, 0.16)][:hits]
+    injection = sum(np.where(time >= start, size, 0.0) for start, size in steps)
+    window = lambda start, end: (time > start) & (time < end)
+    disc = window(2.3e-6, 5.3e-6) | window(12.3e-6, 16.9e-6)
+    ready = window(3.8e-6, 8.0e-6) | window(13.9e-6, 18.1e-6)
+    ack = window(7.8e-6, 8.1e-6) | window(17.9e-6, 18.2e-6)
+    bleed = window(1.4e-6, 2.5e-6) | window(8.6e-6, 12.6e-6) | (time > 18.7e-6)
+    pileup = window(*flag) | (window(4e-6, 8.6e-6) if single_flag else False)
+    write_table(tmp_path / "pileup.txt", {"time": time, "v(xdut.disc)": 1.8 * disc, "v(ready)": 1.8 * ready, "v(ack)": 1.8 * ack,
+                                          "v(pileup)": 1.8 * pileup, "v(xdut.bleed_en)": 1.8 * bleed, "v(vdd)": np.full_like(time, 1.8),
+                                          "v(inj_source)": injection})
+
+
+def test_pileup_figures(tmp_path, capsys):
+    pileup_table(tmp_path)
+    post.pileup(tmp_path, period=100e-9)
+    values = figures(capsys)
+    assert values["disc_single_us"] == pytest.approx(3.0, abs=0.002)
+    assert values["disc_double_us"] == pytest.approx(4.6, abs=0.002)
+    assert values["single_flags"] == 0
+    assert values["double_flags"] == 1
+    assert values["rearm_clears"] == 1
+
+
+def test_pileup_counts_a_flag_on_the_single_hit(tmp_path, capsys):
+    pileup_table(tmp_path, single_flag=True)
+    post.pileup(tmp_path, period=100e-9)
+    values = figures(capsys)
+    assert values["single_flags"] == 1
+    assert values["double_flags"] == 1
+
+
+@pytest.mark.parametrize("flag, double, cleared", [((18.3e-6, 18.7e-6), 0, 1), ((16.9e-6, 18.3e-6), 1, 0), ((16.9e-6, 19.2e-6), 1, 0)])
+def test_pileup_flag_after_ready_or_cleared_off_re_arm(tmp_path, capsys, flag, double, cleared):
+    pileup_table(tmp_path, flag=flag)
+    post.pileup(tmp_path, period=100e-9)
+    values = figures(capsys)
+    assert values["double_flags"] == double
+    assert values["rearm_clears"] == cleared
+
+
+def test_pileup_needs_three_hits(tmp_path):
+    pileup_table(tmp_path, hits=2)
+    with pytest.raises(MeasureError):
+        post.pileup(tmp_path, period=100e-9)
+
+
+def test_pileup_without_its_table_fails(tmp_path):
+    assert post.main(["--folder", str(tmp_path), "pileup", "--period", "100e-9"]) == 1
