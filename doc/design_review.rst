@@ -122,6 +122,11 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - misses hits
      - The two states came from the simulator's binning of a ten-finger mirror diode, by finger width under ``ngbehavior=hsa`` and by total width without it. The reset mirror and the pole-zero copy are now single-finger units, and the pole-zero capacitor is eight units equal to Cf, so the copy tracks the reset over the corners.
      - rows ``tail``, ``startup_csa_out``, ``startup_corr`` and ``recovery`` (0.75 and 4 fC after 16 fC, detector at 4.5, 5 and 5.5 pF)
+   * - V6
+     - Two 8 fC hits 2 us apart at tt kept disc high from the first hit until after the second, so pileup, set only by a disc edge, stayed low and the second hit was neither counted nor flagged (about 7% of hits at 20k hits/s).
+     - silent data error
+     - pileup also rises when the synchronised disc stays high for 43 cycles in wait or ready, longer than a lone hit of up to 16 fC keeps it (at most 4.0 us, at ss_cold). The flag comes 3.0 us after ready, so the microcontroller reads it no sooner. At ff_hot the two hits keep disc high for 3.98 to 4.04 us, less than a lone 16 fC hit at ss_cold, so no count serves that corner, and a hit above 16 fC alone may read as pile-up.
+     - rows ``pileup_single``, ``pileup_double`` and ``pileup_clear`` (pileup bench, whole channel); ``nespeak:spec:pileup_double`` and ``nespeak:spec:pileup_clear`` at ff_hot; ``logic_bench`` (case pileup_double)
    * - C4
      - Driven alone at a 0.1 ns step, the kit-cell sequencer released its synchronised reset 0.25 ns after the gated state clock's edge, inside the flops' removal window. At a reltol of 1e-3 the power bench left reset in an illegal state.
      - blocks the design
