@@ -36,12 +36,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - A microcontroller that holds ack high for 3 us sees the next hit's ready for one cycle before the still-high ack clears it.
      - blocks the design
      - A four-phase handshake: ready only with ack low, re-arm only after disc and ack are low for 4 cycles.
-     - channel bench (four-phase microcontroller); ``nespeak:spec:logic_bench`` for the listed ack cases
+     - channel bench (four-phase microcontroller); row ``logic_bench`` (sequencer bench, cases ack_early, ack_late, ack_held, ack_one_cycle and no_ack)
    * - R6
      - rst_n pulsed in ready after a 16 fC hit leaves 640 mV on the hold, and at power-up the hold charges while the baseline settles.
      - blocks the design
      - A reset state with hold_reset closed and the bleed off, left only as after an acknowledge.
-     - channel bench starting in reset; ``nespeak:spec:logic_reset`` and ``nespeak:spec:logic_bench``
+     - channel bench starting in reset; rows ``logic_reset`` and ``logic_reset_values`` (hold_reset high in reset), row ``logic_bench`` (cases reset_in_reset to reset_in_clear and hit_in_reset)
    * - R7
      - A 20 nS current-division OTA clips at 1 to 1.7 nA and needs 12 to 16 ms to slew 20 pF from a rail. Degeneration instead gives an offset of 19 to 48 mV at three sigma.
      - misses a row
@@ -51,7 +51,7 @@ The plan was reviewed before any design work by reviewers who had only the speci
      - At 20k hits/s a 16 fC hit during another hit's wait is held as the first hit's peak and never counted.
      - silent data error
      - A pileup output, set by a disc edge in wait or ready and cleared on re-arm.
-     - ``nespeak:spec:logic_bench`` (pile-up case), ``nespeak:spec:baseline_shift`` (rate run)
+     - row ``logic_bench`` (cases pileup_wait and pileup_ready), ``nespeak:spec:baseline_shift`` (rate run)
    * - R9
      - Cf moves +14.9% at cap high and -12.2% at cap low, so the gain corners sit at 34.6 and 45.1 mV/fC with 2% left for every other term.
      - misses a row
@@ -126,7 +126,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - Two 8 fC hits 2 us apart at tt kept disc high from the first hit until after the second, so pileup, set only by a disc edge, stayed low and the second hit was neither counted nor flagged (about 7% of hits at 20k hits/s).
      - silent data error
      - pileup also rises when the synchronised disc stays high for 43 cycles in wait or ready, longer than a lone hit of up to 16 fC keeps it (at most 4.0 us, at ss_cold). The flag comes 3.0 us after ready, so the microcontroller reads it no sooner. At ff_hot the two hits keep disc high for 3.98 to 4.04 us, less than a lone 16 fC hit at ss_cold, so no count serves that corner, and a hit above 16 fC alone may read as pile-up.
-     - rows ``pileup_single``, ``pileup_double`` and ``pileup_clear`` (pileup bench, whole channel); ``nespeak:spec:pileup_double`` and ``nespeak:spec:pileup_clear`` at ff_hot; ``logic_bench`` (case pileup_double)
+     - rows ``pileup_single``, ``pileup_double`` and ``pileup_clear`` (pileup bench, whole channel); ``nespeak:spec:pileup_double`` and ``nespeak:spec:pileup_clear`` at ff_hot; row ``logic_bench`` (case pileup_double)
    * - C4
      - Driven alone at a 0.1 ns step, the kit-cell sequencer released its synchronised reset 0.25 ns after the gated state clock's edge, inside the flops' removal window. At a reltol of 1e-3 the power bench left reset in an illegal state.
      - blocks the design
