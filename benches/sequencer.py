@@ -1,6 +1,7 @@
 """Runs the sequencer's RTL in d_cosim around the channel model, case by case, and checks each waveform."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -62,7 +63,39 @@ def pulses(intervals, high, low=0.0):
     return points
 
 
-def deck(case, vdd, parameters, program, osdi):
+def timer_delay(folder, vdd):
+    """Delay of the transistor pulse_timer from a disc edge to its output, at the bench's corner."""
+    path = folder / "pulse_timer.sp"
+    path.write_text(f"""pulse_timer delay
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+vdd vdd 0 {vdd}
+vdisc disc_source 0 pwl(0 0 1u 0 {1e-6 + EDGE} {vdd} 9u {vdd} {9e-6 + EDGE} 0)
+rdisc disc_source disc 100
+xtimer vdd 0 disc long_pulse pulse_timer
+clong long_pulse 0 10f
+.control
+set num_threads=1
+tran 2n 10u
+meas tran fire when v(long_pulse)={0.5 * vdd} rise=1
+let timer_delay = fire - {1e-6 + 0.5 * EDGE}
+echo "timer_delay = $&timer_delay"
+.endc
+.end
+""")
+    with open(folder / "pulse_timer.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "pulse_timer.log").read_text(errors="replace")
+    found = re.findall(r"(?m)^timer_delay = ([-+0-9.eE]+)$", text)
+    if result.returncode != 0 or len(found) != 1:
+        raise BenchError(f"the pulse_timer run gave no delay; see {folder / 'pulse_timer.log'}")
+    delay = float(found[0])
+    if not 1e-6 < delay < 8e-6:
+        raise BenchError(f"pulse_timer delay {delay:.4g} s is outside 1 to 8 us")
+    return delay
+
+
+def deck(case, vdd, parameters, program, osdi, delay):
     rst_n = [(0.0, 0.0), (case.release, 0.0), (case.release + EDGE, vdd)]
     for fall, rise in case.resets:
         rst_n += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
@@ -88,10 +121,16 @@ vinj inj_source 0 {pwl(injection)}
 rinj inj_source inj 50
 cinj inj in 50f
 
+* pulse timer, an RC ramp from disc that trips at half the supply after the transistor block's delay
+rtimer disc timer_ramp {delay / (1e-12 * np.log(2)):.6g}
+ctimer timer_ramp 0 1p
+btimer_discharge timer_ramp 0 i = v(disc) < {0.5 * vdd} ? v(timer_ramp) / 1k : 0
+blong long_pulse 0 v = {0.5 * vdd} * (1 + tanh((v(timer_ramp) - {0.5 * vdd}) / 0.01))
+
 * sequencer RTL in icarus
-aread [clk rst_n disc ack] [clk_bit rst_n_bit disc_bit ack_bit] read
+aread [clk rst_n disc long_pulse ack] [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] read
 .model read adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
-alogic [clk_bit rst_n_bit disc_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
+alogic [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
 .model logic d_cosim simulation="ivlng" sim_args=["{program}"]
 adrive [ready_bit pileup_bit bleed_en_bit hold_reset_bit] [ready pileup bleed_en hold_reset] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -334,9 +373,9 @@ def place_in_wait(case, small):
     case.hits[1] = (second, case.hits[1][1])
 
 
-def simulate(case, folder, vdd, parameters, program):
+def simulate(case, folder, vdd, parameters, program, delay):
     path = folder / f"{case.name}.sp"
-    path.write_text(deck(case, vdd, parameters, program, OSDI.resolve()))
+    path.write_text(deck(case, vdd, parameters, program, OSDI.resolve(), delay))
     with open(folder / f"{case.name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{case.name}.log").read_text(errors="replace")
@@ -384,11 +423,12 @@ def main():
         folder = here / "cases"
         folder.mkdir(parents=True, exist_ok=True)
         program = compile_rtl(folder)
+        delay = timer_delay(folder, vdd)
         traces = {}
         for case in CASES:
             if case.name == "pileup_wait":
                 place_in_wait(case, traces["small"])
-            traces[case.name] = simulate(case, folder, vdd, parameters, program)
+            traces[case.name] = simulate(case, folder, vdd, parameters, program, delay)
             judge(case, traces[case.name], checks, held)
     except BenchError as error:
         print(f"sequencer: {error}", file=sys.stderr)
@@ -397,6 +437,7 @@ def main():
     (folder / "failures.txt").write_text("".join(f"{line}\n" for line in checks.failed))
     for line in checks.failed:
         print(f"failed: {line}", file=sys.stderr)
+    print(f"timer_delay_us = {delay * 1e6:.4g}")
     print(f"checks = {checks.made}")
     print(f"failures = {len(checks.failed)}")
     return 0

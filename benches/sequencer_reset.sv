@@ -7,10 +7,11 @@ module sequencer_reset;
 
     logic clk = 1'b0;
     logic rst_n;
-    logic disc_random = 1'b0, ack_random = 1'b0;
-    logic disc_fixed = 1'b0, ack_fixed = 1'b0;
+    logic disc_random = 1'b0, long_random = 1'b0, ack_random = 1'b0;
+    logic disc_fixed = 1'b0, long_fixed = 1'b0, ack_fixed = 1'b0;
     logic fixed = 1'b0;
     wire  disc = fixed ? disc_fixed : disc_random;
+    wire  long_pulse = fixed ? long_fixed : long_random;
     wire  ack = fixed ? ack_fixed : ack_random;
     wire  ready, pileup, bleed_en, hold_reset;
 
@@ -18,6 +19,7 @@ module sequencer_reset;
         .clk(clk),
         .rst_n(rst_n),
         .disc(disc),
+        .long_pulse(long_pulse),
         .ack(ack),
         .ready(ready),
         .pileup(pileup),
@@ -80,6 +82,15 @@ module sequencer_reset;
         disc_random = 1'b0;
     end
 
+    // the pulse timer, rising within a long disc pulse
+    always begin
+        wait (disc_random === 1'b1);
+        #(below(60 * PERIOD) + 1);
+        long_random = disc_random;
+        wait (disc_random !== 1'b1);
+        long_random = 1'b0;
+    end
+
     always begin
         if (below(8) == 0) begin
             #(below(20 * PERIOD) + 1);
@@ -129,7 +140,7 @@ module sequencer_reset;
 
             // every combination of held inputs in half the trials, random inputs in the others
             if (trial % 2 == 0) begin
-                {disc_fixed, ack_fixed} = 2'(trial / 2);
+                {disc_fixed, long_fixed, ack_fixed} = 3'(trial / 2);
                 fixed = 1'b1;
             end
 

@@ -157,13 +157,16 @@ def pileup(folder, period):
         raise MeasureError(f"the pileup bench needs three hits, not {len(hits)}")
     single, first = hits[0][0], hits[1][0]
 
-    # disc widths, against the sequencer's count
+    # disc widths, against the pulse timer's delay
+    long_pulse = column(table, "v(xdut.long_pulse)")
     for name, start, end in (("single", single, first), ("double", first, time[-1])):
         rise = waveform.first_crossing(time, disc, half, start=start)
         fall = waveform.first_crossing(time, disc, half, rising=False, start=rise)
         if fall > end:
             raise MeasureError(f"disc of the {name} hit is still high at {end:.4g} s")
         report(f"disc_{name}_us", (fall - rise) * 1e6)
+    double_rise = waveform.first_crossing(time, disc, half, start=first)
+    report("timer_us", (waveform.first_crossing(time, long_pulse, half, start=double_rise) - double_rise) * 1e6)
 
     rises = waveform.crossings(time, pileup, half, rising=True, start=single)
     report("single_flags", float(np.count_nonzero(rises < first)))

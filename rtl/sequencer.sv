@@ -2,12 +2,12 @@
 
 module sequencer #(
     parameter int WAIT_CYCLES = 12,
-    parameter int QUIET_CYCLES = 4,
-    parameter int PILEUP_CYCLES = 43
+    parameter int QUIET_CYCLES = 4
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic disc,
+    input  logic long_pulse,
     input  logic ack,
     output logic ready,
     output logic pileup,
@@ -41,6 +41,7 @@ module sequencer #(
 
     // input synchronisers, clocked in every state
     logic disc_meta, disc_sync, disc_last;
+    logic long_meta, long_sync, long_last;
     logic ack_meta, ack_sync;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
@@ -48,18 +49,28 @@ module sequencer #(
             disc_meta <= 1'b0;
             disc_sync <= 1'b0;
             disc_last <= 1'b0;
+            long_meta <= 1'b0;
+            long_sync <= 1'b0;
+            long_last <= 1'b0;
             ack_meta  <= 1'b0;
             ack_sync  <= 1'b0;
         end else begin
             disc_meta <= disc;
             disc_sync <= disc_meta;
             disc_last <= disc_sync;
+            long_meta <= long_pulse;
+            long_sync <= long_meta;
+            long_last <= long_sync;
             ack_meta  <= ack;
             ack_sync  <= ack_meta;
         end
     end
 
     wire disc_rise = disc_sync & ~disc_last;
+
+    // The pulse timer rises once disc has stayed high longer than a lone hit of up to 16 fC
+    // keeps it, so a second hit under the same disc pulse sets pileup as a second edge would.
+    wire long_rise = long_sync & ~long_last;
 
     // gated clock for the state machine
     // In idle the gate opens only once the synchronised disc is high. The
@@ -78,33 +89,18 @@ module sequencer #(
     // state machine
     localparam int COUNT_BITS = $clog2(WAIT_CYCLES + 1);
 
-    localparam int HIGH_BITS = $clog2(PILEUP_CYCLES + 1);
-
     logic [COUNT_BITS-1:0] count;
     wire quiet = ~disc_sync & ~ack_sync;
-
-    // time over threshold, in cycles of synchronised disc high since it last rose
-    // A single hit of up to 16 fC keeps disc high for at most 4.0 us (ss_cold), so a disc
-    // still high after PILEUP_CYCLES holds a second hit that arrived before the first fell.
-    logic [HIGH_BITS-1:0] high_count;
-    wire long_high = disc_sync & (high_count == HIGH_BITS'(PILEUP_CYCLES - 1));
 
     always_ff @(posedge state_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             state      <= RESET;
             count      <= '0;
-            high_count <= '0;
             ready      <= 1'b0;
             pileup     <= 1'b0;
             bleed_en   <= 1'b0;
             hold_reset <= 1'b1;
         end else begin
-            if (!disc_sync) begin
-                high_count <= '0;
-            end else if (high_count != HIGH_BITS'(PILEUP_CYCLES - 1)) begin
-                high_count <= high_count + 1'b1;
-            end
-
             case (state)
                 RESET, CLEAR: begin
                     if (!quiet) begin
@@ -129,7 +125,7 @@ module sequencer #(
                 end
 
                 WAIT: begin
-                    if (disc_rise | long_high) pileup <= 1'b1;
+                    if (disc_rise | long_rise) pileup <= 1'b1;
                     if (count != COUNT_BITS'(WAIT_CYCLES - 1)) begin
                         count <= count + 1'b1;
                     end else if (!ack_sync) begin
@@ -139,7 +135,7 @@ module sequencer #(
                 end
 
                 READY: begin
-                    if (disc_rise | long_high) pileup <= 1'b1;
+                    if (disc_rise | long_rise) pileup <= 1'b1;
                     if (ack_sync) begin
                         state      <= CLEAR;
                         count      <= '0;

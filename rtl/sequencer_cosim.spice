@@ -1,16 +1,17 @@
 * sequencer: the synthesised gate netlist in icarus, with kit cells at its pins
-.subckt sequencer VPWR VGND clk rst_n disc ack ready pileup bleed_en hold_reset
+.subckt sequencer VPWR VGND clk rst_n disc long_pulse ack ready pileup bleed_en hold_reset
 
 * inputs, each read by a kit buffer
 xclk_in clk VGND VGND VPWR VPWR clk_cell sky130_fd_sc_hd__buf_1
 xrst_n_in rst_n VGND VGND VPWR VPWR rst_n_cell sky130_fd_sc_hd__buf_1
 xdisc_in disc VGND VGND VPWR VPWR disc_cell sky130_fd_sc_hd__buf_1
+xlong_pulse_in long_pulse VGND VGND VPWR VPWR long_pulse_cell sky130_fd_sc_hd__buf_1
 xack_in ack VGND VGND VPWR VPWR ack_cell sky130_fd_sc_hd__buf_1
-aread [clk_cell rst_n_cell disc_cell ack_cell] [clk_bit rst_n_bit disc_bit ack_bit] read
+aread [clk_cell rst_n_cell disc_cell long_pulse_cell ack_cell] [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] read
 .model read adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 
 * logic, ports in the order of the verilog module
-alogic [clk_bit rst_n_bit disc_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
+alogic [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
 
 * outputs, each driven by a kit buffer

@@ -286,11 +286,12 @@ def pileup_table(tmp_path, flag=(16.9e-6, 18.7e-6), single_flag=False, hits=3):
     injection = sum(np.where(time >= start, size, 0.0) for start, size in steps)
     window = lambda start, end: (time > start) & (time < end)
     disc = window(2.3e-6, 5.3e-6) | window(12.3e-6, 16.9e-6)
+    long_pulse = window(16.2e-6, 16.9e-6)
     ready = window(3.8e-6, 8.0e-6) | window(13.9e-6, 18.1e-6)
     ack = window(7.8e-6, 8.1e-6) | window(17.9e-6, 18.2e-6)
     bleed = window(1.4e-6, 2.5e-6) | window(8.6e-6, 12.6e-6) | (time > 18.7e-6)
     pileup = window(*flag) | (window(4e-6, 8.6e-6) if single_flag else False)
-    write_table(tmp_path / "pileup.txt", {"time": time, "v(xdut.disc)": 1.8 * disc, "v(ready)": 1.8 * ready, "v(ack)": 1.8 * ack,
+    write_table(tmp_path / "pileup.txt", {"time": time, "v(xdut.disc)": 1.8 * disc, "v(xdut.long_pulse)": 1.8 * long_pulse, "v(ready)": 1.8 * ready, "v(ack)": 1.8 * ack,
                                           "v(pileup)": 1.8 * pileup, "v(xdut.bleed_en)": 1.8 * bleed, "v(vdd)": np.full_like(time, 1.8),
                                           "v(inj_source)": injection})
 
@@ -301,6 +302,7 @@ def test_pileup_figures(tmp_path, capsys):
     values = figures(capsys)
     assert values["disc_single_us"] == pytest.approx(3.0, abs=0.002)
     assert values["disc_double_us"] == pytest.approx(4.6, abs=0.002)
+    assert values["timer_us"] == pytest.approx(3.9, abs=0.002)
     assert values["single_flags"] == 0
     assert values["double_flags"] == 1
     assert values["rearm_clears"] == 1
