@@ -4,7 +4,7 @@
 
 The sequencer set pileup only on a rising edge of the synchronised disc in wait or ready. Two 8 fC hits 2 us apart keep the shaper above the threshold from the first hit until after the second, so disc rose once, pileup stayed low and the second hit was lost without a flag.
 
-pileup now also rises when the synchronised disc has been high on 43 consecutive clock edges while the sequencer is in wait or ready. A pulse sampled on N edges lasts between N - 1 and N + 1 periods, so the count flags every disc pulse of 4.3 us or more and none of 4.2 us or less. The count was chosen from the disc pulse widths of the whole channel below, measured at vdd/2 with a development deck (16 fC alone, 8 fC alone, two 8 fC hits 2 us apart, 4 fC alone) run by `signoff sim` at tt, ss_cold and ff_hot with the detector at 4.5, 5 and 5.5 pF, on the analog blocks of commit 757b4bb with peak_core as its schematic. The deck is not part of the repository.
+A count of disc's high time was tried first. pileup rose when the synchronised disc had been high on 43 consecutive clock edges in wait or ready, which flags every disc pulse of 4.3 us or more and none of 4.2 us or less. The count was chosen from the disc pulse widths of the whole channel below, measured at vdd/2 with a development deck (16 fC alone, 8 fC alone, two 8 fC hits 2 us apart, 4 fC alone) run by `signoff sim` at tt, ss_cold and ff_hot with the detector at 4.5, 5 and 5.5 pF, on the analog blocks of commit 757b4bb with peak_core as its schematic. The deck is not part of the repository.
 
 | Corner | Detector | 16 fC alone | 8 fC alone | Two 8 fC, 2 us apart | 4 fC alone |
 |---|---|---|---|---|---|
@@ -18,14 +18,16 @@ pileup now also rises when the synchronised disc has been high on 43 consecutive
 | ff_hot | 5 pF | 2.227 us | 2.045 us | 4.006 us | 1.750 us |
 | ff_hot | 5.5 pF | 2.264 us | 2.084 us | 4.041 us | 1.792 us |
 
-The longest lone pulse is 4.00 us (16 fC at ss_cold, 4.5 pF) and the shortest double at tt is 4.56 us, so the count of 43 leaves 0.2 us above the first and 0.26 us below the second. The double at ff_hot (3.98 to 4.04 us) is shorter than the lone 16 fC pulse at ss_cold, so no single count flags it without also flagging that lone hit, and the pileup bench's double-hit rows stay open at ff_hot. The count cannot catch a second hit whose pulse, merged with the first, ends less than 4.2 us after the first rise, nor a second hit after a gap in disc shorter than one clock period. A lone hit above 16 fC whose pulse lasts 4.3 us or more reads as pile-up. The margins were not checked under mismatch.
+The longest lone pulse was 4.00 us (16 fC at ss_cold, 4.5 pF) and the shortest double at tt 4.56 us, so the count caught the double at tt and ss_cold. At ff_hot the double lasted 3.98 to 4.04 us, shorter than the lone 16 fC pulse at ss_cold, so no single count could flag it without also flagging that lone hit, and the pileup bench (`signoff sim signoff/nespeak.toml pileup --corner tt,ss_cold,ff_hot` on commit 418e648) missed the flag at ff_hot.
 
-The flag comes on the 43rd edge and ready on the 13th, so a pile-up of this kind shows on pileup 3.0 us after ready. The first run of the double hit used the channel bench's microcontroller, which raises ack 1.5 us after ready, and the sequencer left ready before the count ended, so pileup never rose at tt. The pileup bench raises ack 4 us after ready. In its first cut the double came 6 us after the lone hit, and the microcontroller's delayed copy of the first ready was still high when the second ready rose, so ack answered it at once. The double now comes 10 us after the lone hit.
+The pulse widths scale with the shaper's time constants, which are products of res_high_po and cap_mim_m3_1 and move by about 25% either way over the corners, while a count of clock cycles does not move. The count was replaced by pulse_timer, a ramp of the same res_high_po and cap_mim_m3_1 that disc charges through 3 MOhm into 2 pF and a discharge switch empties once disc falls. A kit inverter senses the ramp, and its output long_pulse enters the sequencer through its own two-flop synchroniser. A rise of long_pulse sets pileup in wait and ready as a rise of disc does, so pileup rises whenever disc outlasts the ramp's delay. The same pileup bench on commit 594027a gave these figures.
 
-The pileup bench (`signoff sim signoff/nespeak.toml pileup --corner tt,ss_cold,ff_hot` on commit 418e648, peak_core as its schematic) gave these figures.
+| Corner | disc, 16 fC alone | timer delay | disc, two 8 fC | Flags on the lone hit | Flags on the double before ready falls | Flag cleared at re-arm |
+|---|---|---|---|---|---|---|
+| tt | 3.02 us | 3.92 us | 4.61 us | 0 | 1 | 1 |
+| ss_cold | 3.97 us | 4.39 us | 5.33 us | 0 | 1 | 1 |
+| ff_hot | 2.23 us | 3.22 us | 4.04 us | 0 | 1 | 1 |
 
-| Corner | disc, 16 fC alone | disc, two 8 fC | Flags on the lone hit | Flags on the double before ready falls | Flag cleared at re-arm |
-|---|---|---|---|---|---|
-| tt | 3.021 us | 4.609 us | 0 | 1 | 1 |
-| ss_cold | 3.972 us | 5.333 us | 0 | 1 | 1 |
-| ff_hot | 2.227 us | 4.038 us | 0 | 0 | 0 |
+The delay lies 0.41 us or more above the lone 16 fC pulse and 0.69 us or more below the double at every corner. The timer cannot catch a second hit whose merged pulse ends before the ramp trips, nor a second hit after a gap in disc too short for the discharge switch and the synchroniser. A lone hit above 16 fC whose pulse outlasts the ramp reads as pile-up. The margins were not checked under mismatch or at the detector's 4.5 and 5.5 pF.
+
+The flag comes 2.5 to 3.2 us after ready, so a microcontroller that must discard piled-up readings reads pileup no sooner than 3.5 us after ready and before it raises ack. The first run of the double hit used the channel bench's microcontroller, which raises ack 1.5 us after ready, and the sequencer left ready before the count ended, so pileup never rose at tt. The pileup bench raises ack 4 us after ready. In its first cut the double came 6 us after the lone hit, and the microcontroller's delayed copy of the first ready was still high when the second ready rose, so ack answered it at once. The double now comes 10 us after the lone hit.
