@@ -56,7 +56,7 @@ typical: all
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
-CROSSING_BENCHES := gain stability startup peak threshold trigger channel
+CROSSING_BENCHES := gain stability startup peak threshold trigger channel pileup
 
 crossings: all
 	@mkdir -p build/crossings

@@ -7,13 +7,14 @@ nespeak hold buffer slew into the pin load
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
 vpark park 0 0.9
 rpark_csa ib_csa park 1k
 rpark_shaper ib_shaper park 1k
 rpark_baseline ib_baseline park 1k
 rpark_peak ib_peak park 1k
 rpark_disc ib_disc park 1k
+rpark_timer ib_timer park 1k
 
 * input step, 20 ns from 10k into 2 pF as at hold_int
 vin in_source 0 pwl(0 {low} {rise_at} {low} {rise_at + edge} {high} {fall_at} {high} {fall_at + edge} {low})

@@ -4,7 +4,9 @@ nespeak peak_core alone: one peak held with the bleed off
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
+* the pulse timer is not in this bench, so its bias output sinks from vdd through 1 MOhm
+rtimer_load vdd ib_timer 1meg
 
 vref ref_source 0 0.65
 rref_source ref_source ref 1k

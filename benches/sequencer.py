@@ -66,13 +66,18 @@ def pulses(intervals, high, low=0.0):
 def timer_delay(folder, vdd):
     """Delay of the transistor pulse_timer from a disc edge to its output, at the bench's corner."""
     path = folder / "pulse_timer.sp"
+    parks = "\n".join(f"rpark_{name} vdd ib_{name} 1meg" for name in ("csa", "shaper", "baseline", "peak", "buffer", "disc"))
     path.write_text(f"""pulse_timer delay
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {os.environ["SIGNOFF_NETLIST"]}
 vdd vdd 0 {vdd}
+iref vdd ibias 1u
+rref vdd ibias 100meg
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
+{parks}
 vdisc disc_source 0 pwl(0 0 1u 0 {1e-6 + EDGE} {vdd} 9u {vdd} {9e-6 + EDGE} 0)
 rdisc disc_source disc 100
-xtimer vdd 0 disc long_pulse pulse_timer
+xtimer vdd 0 disc long_pulse ib_timer pulse_timer
 clong long_pulse 0 10f
 .control
 set num_threads=1

@@ -35,7 +35,9 @@ SUPPLIES = """
 vdd vdd 0 {vdd}
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
+* the pulse timer is not in this bench, so its bias output sinks from vdd through 1 MOhm
+rtimer_load vdd ib_timer 1meg
 vvbl vbl 0 0.65
 """
 

@@ -26,7 +26,9 @@ vrail_hold rail_hold 0 dc 0 pwl(0 {vdd} 20u {vdd} 20.1u 0)
 iref vdd ibias dc 1u pwl(0 0 20u 1u)
 rref vdd ibias 100meg
 ddet in vdet detector
-xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
+* the pulse timer is not in this bench, so its bias output sinks from vdd through 1 MOhm
+rtimer_load vdd ib_timer 1meg
 xcsa vdd 0 in csa_out ib_csa csa
 xshaper vdd 0 csa_out sh_out corr ib_shaper shaper
 xbaseline vdd 0 sh_out vbl corr fast ib_baseline baseline

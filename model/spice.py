@@ -14,7 +14,8 @@ vdd vdd 0 {vdd}
 vvbl vbl 0 0.65
 iref vdd ibias 1u
 rref vdd ibias 100meg
-xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd 0 ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
+rtimer_load vdd ib_timer 1meg
 """
 
 

@@ -5,7 +5,7 @@
 .subckt channel vdd vss dvdd dvss in hold ready pileup ack clk rst_n vbl vth ibias
 
 * bias
-xbias vdd vss ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc bias
+xbias vdd vss ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
 
 * signal path
 xcsa vdd vss in csa_out ib_csa csa
@@ -13,7 +13,7 @@ xshaper vdd vss csa_out sh_out corr ib_shaper shaper
 xbaseline vdd vss sh_out vbl corr fast ib_baseline baseline
 xpeak vdd vss sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
 xdisc vdd vss sh_out vth disc ib_disc discriminator
-xtimer vdd vss disc long_pulse pulse_timer
+xtimer vdd vss disc long_pulse ib_timer pulse_timer
 
 * logic
 xfast rst_n dvss dvss dvdd dvdd fast sky130_fd_sc_hd__inv_1
