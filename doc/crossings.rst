@@ -114,3 +114,27 @@ The figures below come from ``make crossings`` on commit 86e17d2, schematic bloc
      - 0, 3.7
 
 The first run, on commit f4849f1, missed gain and function at ss_cold_rc_low (48.05 mV/fC and 768.0 mV for 16 fC), because the nmos pair of the shaper's gain stage left saturation near the top of a large pulse at 1.62 V and -40 C. The gain stage was mended (design failure notes of the shaper, "Gain stage pair out of saturation at 1.62 V and cold"), and the run above is the one after it. The thinnest margins at the crossings are ready_small_offset at ff_hot_rc_high (0.14 us) and the gain at ff_hot_rc_high (1.2 mV/fC above its lower limit).
+
+The pulse timer came after that run. Its bench, pileup, was run at the crossings on commit 6ce8e18 (``signoff sim benches/crossings.toml pileup --corner ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high --samples 0``), and ``make crossings`` now includes it. The first timer, sensed by a kit inverter, missed the double hit at ff_hot_rc_high and at ss_cold_rc_low (design failure notes of the sequencer, "Pile-up under one discriminator pulse").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_cold_high_vdd
+     - ff_hot_low_vdd
+     - ss_cold_rc_low
+     - ff_hot_rc_high
+   * - pileup_single, pileup_double, pileup_clear (pileup), flags
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+     - 0, 1, 1
+   * - timer delay against the lone 16 fC pulse and the double (pileup), us
+     -
+     - 4.36 against 3.89 and 5.27
+     - 3.03 against 2.22 and 4.05
+     - 2.89 against 2.17 and 1.96 (disc low for 16 ns between the hits)
+     - 5.01 against 4.04 and 5.47

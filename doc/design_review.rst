@@ -125,8 +125,8 @@ The landed channel was read as netlists and run from a clean clone. Each finding
    * - V6
      - Two 8 fC hits 2 us apart at tt kept disc high from the first hit until after the second, so pileup, set only by a disc edge, stayed low and the second hit was neither counted nor flagged (about 7% of hits at 20k hits/s).
      - silent data error
-     - A new block, pulse_timer, ramps a 2 pF cap_mim_m3_1 through 3 MOhm of res_high_po while disc is high and raises long_pulse when the ramp crosses a kit inverter's threshold, 3.9 us at tt. Its delay follows the shaper's time constants over the corners, where a fixed count of 43 cycles missed ff_hot (two 8 fC hits kept disc high for 4.04 us, less than a lone 16 fC hit at ss_cold). A rise of the synchronised long_pulse sets pileup in wait and ready. The flag comes up to 3.2 us after ready, so a microcontroller that discards piled-up readings reads pileup no sooner, and a lone hit above 16 fC may read as pile-up.
-     - rows ``pileup_single``, ``pileup_double`` and ``pileup_clear`` (pileup bench, whole channel, every corner); row ``logic_bench`` (cases large and pileup_double)
+     - A new block, pulse_timer, ramps a 2 pF cap_mim_m3_1 through 2.6 MOhm of res_high_po while disc is high and raises long_pulse when the ramp passes five twelfths of the supply, 3.7 us at tt. A copy of the discriminator's circuit, on its own bias current, makes the comparison. The delay follows the shaper's time constants over the corners, where a fixed count of 43 cycles missed ff_hot (two 8 fC hits kept disc high for 4.04 us, less than a lone 16 fC hit at ss_cold). A rise of the synchronised long_pulse sets pileup in wait and ready. The flag comes up to 3.2 us after ready, so a microcontroller that discards piled-up readings reads pileup no sooner, and a lone hit above 16 fC may read as pile-up.
+     - rows ``pileup_single``, ``pileup_double`` and ``pileup_clear`` (pileup bench, whole channel, every corner, and the four crossing corners outside CI); row ``logic_bench`` (cases large and pileup_double)
    * - C4
      - Driven alone at a 0.1 ns step, the kit-cell sequencer released its synchronised reset 0.25 ns after the gated state clock's edge, inside the flops' removal window. At a reltol of 1e-3 the power bench left reset in an illegal state.
      - blocks the design
