@@ -105,7 +105,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
    * - V2
      - held_peak with 20 samples spread to -61.3 and +56.3 mV at ss_cold. The class-A buffer pulled the pin down at 0.14 V/us after a reset, the two OTAs had 6 um2 pairs, and 16 fC read 4 to 17 mV low at ss_cold.
      - misses a row
-     - hold_buffer is class AB (a pull-down driven from the push gate through 2 pF). Both OTAs have pairs of two 6 um2 units a side and w=2 l=8 folded sources. The 16 fC shortfall was the pin lagging hold_int, which the class-AB buffer removed. Three attempts are recorded in ``doc/attempts/held_peak.md``.
+     - hold_buffer is class AB (a pull-down driven from the push gate through 2 pF). Both OTAs have pairs of two 6 um2 units a side and w=2 l=8 folded sources. The 16 fC shortfall was the pin lagging hold_int, which the class-AB buffer removed. Three attempts are recorded in "held_peak attempts".
      - rows ``held_peak`` (extracted peak_core), ``buffer_slew_rise``, ``buffer_slew_fall`` and ``buffer_idle``
    * - V3
      - noise_trigger had 0.35 mV of margin at ss_cold, and stability_peak 46.6 deg at ff_hot before extraction.
@@ -115,7 +115,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
    * - V4
      - The shaper is active RC (two Miller op-amps with res_high_po feedback) where the specification names a CR-RC2 gm-C shaper.
      - departs from the specification
-     - Two gm-C shapers were built and run in place of it (``doc/attempts/shaper_gm_c.md``). Without a charge integrator ahead of the filter the ENC rose to 424 to 472 e-, and with one the transconductors' linear range at ss_cold forced the charge gain down to 12 mV/fC and the ENC rose to 459 to 562 e-. The active-RC shaper stays.
+     - Two gm-C shapers were built and run in place of it (recorded in "gm-C shaper"). Without a charge integrator ahead of the filter the ENC rose to 424 to 472 e-, and with one the transconductors' linear range at ss_cold forced the charge gain down to 12 mV/fC and the ENC rose to 459 to 562 e-. The active-RC shaper stays.
      - ``shaper_gm_c`` in ``signoff/pending``
    * - V5
      - Decks equal at DC started with csa_out at 1.042 or 1.096 V at tt, and in the second state every hit undershot by 12 to 23% for 3 to 5 us.
@@ -136,4 +136,4 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - At slow devices with res and cap low (1.62 V, -40 C), a crossing of the specification's ranges, the gain rose 6% from 1 to 16 fC to 48.05 mV/fC, and the channel held 768 mV for 16 fC. The nmos pair of the shaper's gain stage left saturation near the top of a large pulse.
      - misses a row
      - The gain stage's mirror is w=16 l=2, which leaves the pair 0.28 V at rest, its falling-edge sink carries 3 uA, and C1 centres the gain at 39.3 mV/fC at tt.
-     - ``make crossings`` (``doc/crossings.rst``), rows ``gain`` and ``function``
+     - ``make crossings`` ("Crossings"), rows ``gain`` and ``function``

@@ -1,4 +1,4 @@
-# held_peak
+# held_peak attempts
 
 Each attempt ran the peak bench with 20 mismatch samples at every corner of the row, on the schematic, with the front end of commit 1061eb8:
 

@@ -1,4 +1,4 @@
-# channel bench
+# Channel bench failures
 
 ## Sequencer left wait for reset under a coarse time step
 

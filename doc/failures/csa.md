@@ -1,4 +1,4 @@
-# csa
+# Charge amplifier failures
 
 ## Reset divider gave positive DC feedback
 

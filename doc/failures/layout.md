@@ -1,4 +1,4 @@
-# peak_core layout
+# peak_core layout failures
 
 ## Via and plate enclosures at the first DRC run
 

@@ -1,4 +1,4 @@
-# peak
+# Peak detector failures
 
 ## Mirror-loaded OTA starved above 1 V of input
 

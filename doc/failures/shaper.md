@@ -1,4 +1,4 @@
-# shaper
+# Shaper failures
 
 ## Gain resistor returned to the integrator reference
 
