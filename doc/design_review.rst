@@ -137,3 +137,8 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - misses a row
      - The gain stage's mirror is w=16 l=2, which leaves the pair 0.28 V at rest, its falling-edge sink carries 3 uA, and C1 centres the gain at 39.3 mV/fC at tt.
      - ``make crossings`` ("Crossings"), rows ``gain`` and ``function``
+   * - C6
+     - The charge amplifier's reset had no res_high_po resistor. Its resistance was the transconductance of the pmos that senses out, where the specification names a res_high_po reset resistor with a MOS current divider and a pole-zero resistor built the same way. A 2 MOhm resistor alone compressed the gain at ss_cold to 34.16 mV/fC at 16 fC.
+     - departs from the specification
+     - A 2 MOhm res_high_po resistor sits under the sensing pmos, which is four times wider so that out keeps its level, and the shaper's pole-zero copy carries the same resistor and device.
+     - rows ``gain``, ``tail``, ``enc``, ``startup`` and ``recovery``

@@ -38,8 +38,9 @@ xload_cascode out pcascode_gate load_drain vdd sky130_fd_pr__pfet_01v8 w=40 l=0.
 * feedback
 xfeedback_cap in out sky130_fd_pr__cap_mim_m3_1 w=9 l=9   $ about 167 fF, the one absolute gain element
 
-* reset, pmos sensing out and a ten to one nmos mirror sinking from in
-xreset_sense reset_gate out vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ out sits one reset vsg below vdd, inside the cascode window at every corner
+* reset, a res_high_po resistor under a pmos that senses out, and a ten to one nmos divider sinking from in
+xreset_resistor vdd reset_top vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ 2 MOhm, about 0.4 of the reset's resistance at 10 nA
+xreset_sense reset_gate out reset_top vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ wide, so its lower vsg returns the resistor's drop and out stays inside the cascode window at ss_cold
 xreset_out in reset_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ one unit carries the leakage
 
 * reset mirror diode, ten single-finger units

@@ -16,7 +16,8 @@ xreference_resistor half_supply reference vss sky130_fd_pr__res_high_po w=0.35 l
 xreference_cap vss reference vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pF, ref noise sees the integrator noise gain
 
 * pole-zero copy of the csa reset
-xzero_sense zero_gate in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ same device and level as the csa reset
+xzero_resistor vdd zero_top vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ same resistor and device as the csa reset
+xzero_sense zero_gate in zero_top vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pole-zero capacitor, eight units equal to cf
 xzero_cap1 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9

@@ -12,3 +12,4 @@ These are the behaviours of the sky130A models and of ngspice that the blocks we
 | pfet_01v8 threshold near 1.1 V at ss_cold | a pmos mirror load starves an nmos pair above about 1 V of input | the peak and buffer OTAs are folded cascodes (Peak detector failures) |
 | res_xhigh_po in ngspice | loses its temperature coefficient and can give a false operating point | only res_high_po is used |
 | a failed `.meas` keeps its old value | a stale figure | every measure that a figure rests on is checked, and figures computed outside ngspice fail on a missing event |
+| d_cosim with Icarus cannot step back | when ngspice rejects a step after Icarus has advanced, it prints "Error: time reversal ... in Icarus Shim VPI!" and sign-off voids the run, although the run goes on | the recovery bench caps the step at 10 ns, under which the run at ss_cold with a 4.5 pF detector no longer printed it (Charge amplifier failures, "Reset without a res_high_po resistor") |

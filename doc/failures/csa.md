@@ -37,3 +37,9 @@ The mirror diode of the reset, and the diode and output of the shaper's pole-zer
 | ff_hot | 1.3613 V | | 1.3548 V | 1.3549 V | 0.5961 V |
 
 The same deck with the hits moved (one 8 fC hit at 5 us, or hits at 2 us and 30 us) and with the detector at 4.5 pF and 5.5 pF (cjo in a copy of the deck) started at exactly these values at each corner. A copy of the front end with the supplies and the bias current ramped from zero in 20 us, fast high until 1.02 ms and no hits (`tran 100n 2.5m 0 2u uic`) ended within 0.01 mV of the same csa_out and within 0.11 mV of the same corr (still settling in its slow mode) at each corner, so the power-up state is the benches' operating point. After the change the tail after a hit stayed within 0.6% of its peak at every corner without hsa as well as with it.
+
+## Reset without a res_high_po resistor
+
+The reset's resistance was the transconductance of the sensing pmos alone (w=10 l=1), about 3.6 MOhm at the 10 nA that the ten to one divider carries with 1 nA of leakage, where the specification names a res_high_po reset resistor with a MOS current divider. A 2 MOhm res_high_po resistor was put under the sensing pmos, and the same under the shaper's pole-zero copy. Alone it lowered out by the resistor's drop (43 mV at ss_cold, 21 nA with the floor current), which took the folded cascode's output to the edge of its window for a 16 fC step, and the gain at ss_cold compressed from 35.24 mV/fC at 1 fC to 34.16 mV/fC at 16 fC, 0.16 mV/fC above its lower limit (`signoff sim signoff/nespeak.toml gain noise startup --corner tt,ss_cold,ff_hot` in a copy of commit 9768484 with the resistor added).
+
+The sensing pmos and its copy are now w=40 l=1. In weak inversion four times the width lowers the source-gate voltage by about 50 mV, which returns the resistor's drop, and the resistor is then about 0.4 of the reset's resistance. The same command gave 39.02 to 39.19 mV/fC at tt, 35.13 to 35.35 at ss_cold and 43.50 to 43.58 at ff_hot, a tail of 0.19 to 0.36%, enc of 298 to 375 e- and start-up within 1.42 ms. A resistor that sets the whole reset resistance would need a drop of several times n Ut across it at 10 to 20 nA, more than the output window has room for at 1.62 V.
