@@ -40,6 +40,6 @@ The same deck with the hits moved (one 8 fC hit at 5 us, or hits at 2 us and 30 
 
 ## Reset without a res_high_po resistor
 
-The reset's resistance was the transconductance of the sensing pmos alone (w=10 l=1), about 3.6 MOhm at the 10 nA that the ten to one divider carries with 1 nA of leakage, where the specification names a res_high_po reset resistor with a MOS current divider. A 2 MOhm res_high_po resistor was put under the sensing pmos, and the same under the shaper's pole-zero copy. Alone it lowered out by the resistor's drop (43 mV at ss_cold, 21 nA with the floor current), which took the folded cascode's output to the edge of its window for a 16 fC step, and the gain at ss_cold compressed from 35.24 mV/fC at 1 fC to 34.16 mV/fC at 16 fC, 0.16 mV/fC above its lower limit (`signoff sim signoff/nespeak.toml gain noise startup --corner tt,ss_cold,ff_hot` in a copy of commit 9768484 with the resistor added).
+The reset's resistance was the transconductance of the sensing pmos alone (w=10 l=1), about 3.6 MOhm at the 10 nA that the ten to one divider carries with 1 nA of leakage, where the specification names a res_high_po reset resistor with a MOS current divider. A 2 MOhm res_high_po resistor was put under the sensing pmos, and the same under the shaper's pole-zero copy. Alone it lowered out by the resistor's drop (43 mV at ss_cold, 21 nA with the floor current), which took the folded cascode's output to the edge of its window for a 16 fC step, and the gain at ss_cold compressed from 35.24 mV/fC at 1 fC to 34.16 mV/fC at 16 fC, 0.16 mV/fC above its lower limit (`signoff sim signoff/nespeak.toml gain noise startup --corner tt,ss_cold,ff_hot` in a copy of commit 61a0dc4 with the resistor added).
 
 The sensing pmos and its copy are now w=40 l=1. In weak inversion four times the width lowers the source-gate voltage by about 50 mV, which returns the resistor's drop, and the resistor is then about 0.4 of the reset's resistance. The same command gave 39.02 to 39.19 mV/fC at tt, 35.13 to 35.35 at ss_cold and 43.50 to 43.58 at ff_hot, a tail of 0.19 to 0.36%, enc of 298 to 375 e- and start-up within 1.42 ms. A resistor that sets the whole reset resistance would need a drop of several times n Ut across it at 10 to 20 nA, more than the output window has room for at 1.62 V.
