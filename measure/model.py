@@ -31,9 +31,13 @@ def error_ratio(model, transistor, share=0.03, floor=2e-3):
     return float(ratios.max()), errors
 
 
-def baseline_shift(time, shaper, hits, settled_from, quiet_level, before=20e-9):
-    """Mean shaper level just before each hit after settled_from, less the level without hits."""
-    times = np.asarray([hit - before for hit in hits if hit - before >= settled_from])
+def baseline_shift(time, shaper, hits, settled_from, quiet_level, before=20e-9, clear=6e-6):
+    """Mean shaper level just before each hit after settled_from, less the level without hits. A hit
+    that comes within clear of the one before it is left out, because the level before it is that
+    pulse and not the baseline."""
+    hits = np.sort(np.asarray(hits, dtype=float))
+    alone = np.r_[True, np.diff(hits) > clear]
+    times = hits[alone & (hits - before >= settled_from)] - before
     if len(times) < 10:
         raise MeasureError(f"only {len(times)} hits after the baseline settles")
     if times[-1] > time[-1]:
