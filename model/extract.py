@@ -154,7 +154,7 @@ def fit_shaper(time, output, hits, charges, csa, span=9.9e-6):
     for hit in hits:
         window |= (time > hit - 0.2e-6) & (time < hit + span)
     peaks = [output[(time > hit) & (time < hit + 5e-6)].max() - rest for hit in hits]
-    if min(peaks) <= 0 or max(peaks) < 10 * abs(min(output[window] - rest)):
+    if min(peaks) <= 0 or max(peaks) < 2 * abs(min(output[window] - rest)):
         raise MeasureError("the shaper output does not pulse upward")
     grid = np.arange(0, time[-1] + STEP, STEP)
     scale = np.array([1.0, 1e-6, 1.0, 1.0, 1e-6, 1.0, 1e-6, 1.0, 1.0])
