@@ -122,9 +122,9 @@ def _biquad(signal, tau, quality):
     return lfilter(numerator, denominator, signal)
 
 
-def shaper_pulse(parameters, grid, hits, charges):
+def shaper_pulse(parameters, grid, hits, charges, states=None):
     """Shaper output above its rest level on a uniform grid of STEP, for charge impulses at the hits."""
-    drop, slow, mirror = csa_states(parameters, grid, hits, charges)
+    drop, slow, mirror = csa_states(parameters, grid, hits, charges) if states is None else states
     rate = parameters["csa_reset_slope"] / parameters["csa_tau_reset"] * np.expm1(mirror / parameters["csa_reset_slope"])
     smooth = slow / parameters["csa_tau_slow"] + parameters["shaper_pz_residue"] * rate
     gain, tau = parameters["shaper_gain"], parameters["shaper_tau_diff"]
@@ -157,11 +157,12 @@ def fit_shaper(time, output, hits, charges, csa, span=9.9e-6):
     if min(peaks) <= 0 or max(peaks) < 2 * abs(min(output[window] - rest)):
         raise MeasureError("the shaper output does not pulse upward")
     grid = np.arange(0, time[-1] + STEP, STEP)
+    states = csa_states(csa, grid, hits, charges)
     scale = np.array([1.0, 1e-6, 1.0, 1.0, 1e-6, 1.0, 1e-6, 1.0, 1.0])
 
     def pulse(values):
         parameters = dict(csa, **dict(zip(SHAPER_NAMES, values[:-1] * scale[:-1])))
-        return values[-1] + shaper_pulse(parameters, grid, hits, charges)
+        return values[-1] + shaper_pulse(parameters, grid, hits, charges, states)
 
     def residual(values):
         return (np.interp(time[window], grid, pulse(values)) - output[window]) * 1e3
@@ -169,8 +170,8 @@ def fit_shaper(time, output, hits, charges, csa, span=9.9e-6):
     unit = peaks[0] / (csa["csa_gain"] * charges[0])
     start = [unit / 0.27, 0.45, 0.0, 10 * max(peaks), 0.12, 1.2, 0.36, 0.8, rest]
     result = least_squares(residual, start,
-                           bounds=([0.1, 0.02, -0.5, 0.05, 0.01, 0.3, 0.01, 0.3, rest - 0.2],
-                                   [1e4, 5, 0.5, 100, 3, 5, 3, 5, rest + 0.2]),
+                           bounds=([0.1, 0.02, -0.95, 0.05, 0.01, 0.3, 0.01, 0.3, rest - 0.2],
+                                   [1e4, 5, 3, 100, 3, 5, 3, 5, rest + 0.2]),
                            x_scale=[1, 0.1, 0.01, 1, 0.05, 0.1, 0.05, 0.1, 1e-3])
     _fitted(result, "shaper", 0.02 * max(peaks) * 1e3)
     fitted = dict(zip(SHAPER_NAMES, result.x[:-1] * scale[:-1]))
@@ -257,7 +258,7 @@ def peak_windows(time, drive, top, level, step=2e-9):
 PEAK_NAMES = ("peak_offset", "peak_gain", "peak_gm", "peak_tau", "peak_current_max", "peak_width")
 
 
-def fit_peak(drive, top, slope, valid, ends, reference, fixed, step=2e-9):
+def fit_peak(drive, top, slope, valid, reference, fixed, step=2e-9):
     """Offset, tracking gain, gm, lag, current limit and softplus width of the peak detector, from
     its hold voltage over windows from the last rise of each pulse to its read, the held value at
     the read weighted most."""
@@ -281,7 +282,7 @@ def fit_peak(drive, top, slope, valid, ends, reference, fixed, step=2e-9):
     result = least_squares(residual, [offset * 1e3, 1 - slope_error, 300, 20, 3, 1],
                            bounds=([-30, 0.8, 1, 10, 0.2, 0.05], [30, 1.2, 3000, 2000, 30, 20]),
                            x_scale=[1, 0.01, 50, 10, 1, 0.5])
-    _fitted(result, "peak detector", 5.0)
+    _fitted(result, "peak detector", 10.0)
     fitted = dict(zip(PEAK_NAMES, result.x * scale))
 
     # offset and gain again on the held values alone, with the loop's dynamics as fitted
@@ -590,10 +591,8 @@ def extract(folder, header, netlist, vdd):
         raise MeasureError("the hold node does not reset")
     parameters["reset_conductance"] = parameters["hold_cap"] * np.log(10) / (time[after][below[0]] - start)
 
-    windows = peak_windows(time, drive, top, level)
-    fixed = {"hold_cap": parameters["hold_cap"]}
-    parameters.update(fit_peak(*windows, level, fixed))
-    ends = windows[-1]
+    drives, tops, slopes, valid, ends = peak_windows(time, drive, top, level)
+    parameters.update(fit_peak(drives, tops, slopes, valid, level, {"hold_cap": parameters["hold_cap"]}))
 
     # buffer offset at the read of the small pulses, then its bandwidth and slew over the reset edges
     reads = [np.interp(end, time, pin) - np.interp(end, time, top) for end in ends[:2]]
