@@ -26,7 +26,7 @@ FRONT_PERIOD = 10e-6
 FRONT_FIRST = 2e-6
 
 # peak detector drive: shaper-shaped pulses, 8 us apart as in the peak bench
-PEAK_AMPLITUDES = (0.045, 0.12, 0.25, 0.5, 0.75)
+PEAK_AMPLITUDES = (0.03, 0.06, 0.12, 0.25, 0.5, 0.75)
 PEAK_PERIOD = 8e-6
 PEAK_FIRST = 3e-6
 BLEED_OFF = 0.35e-6
@@ -164,8 +164,14 @@ def fit_shaper(time, output, hits, charges, csa, span=9.9e-6):
         parameters = dict(csa, **dict(zip(SHAPER_NAMES, values[:-1] * scale[:-1])))
         return values[-1] + shaper_pulse(parameters, grid, hits, charges, states)
 
+    # each hit weighs the same relative to its own height, so the small hits are fitted as well as the large
+    weight = np.ones_like(time)
+    for hit, height in zip(hits, peaks):
+        weight[(time > hit - 0.2e-6) & (time < hit + span)] = max(peaks) / height
+    weight = weight[window] / np.sqrt(np.mean(weight[window] ** 2))
+
     def residual(values):
-        return (np.interp(time[window], grid, pulse(values)) - output[window]) * 1e3
+        return (np.interp(time[window], grid, pulse(values)) - output[window]) * weight * 1e3
 
     unit = peaks[0] / (csa["csa_gain"] * charges[0])
     start = [unit / 0.27, 0.45, 0.0, 10 * max(peaks), 0.12, 1.2, 0.36, 0.8, rest]
@@ -286,10 +292,13 @@ def fit_peak(drive, top, slope, valid, reference, fixed, step=2e-9):
     fitted = dict(zip(PEAK_NAMES, result.x * scale))
 
     # offset and gain again on the held values alone, with the loop's dynamics as fitted
+    # the small pulses weigh most, because the comparison allows them 2 mV and the large ones 3 %
+    allowed = np.maximum(0.03 * peaks, 2e-3) * 1e3
+
     def held_residual(values):
         parameters = dict(fixed, **dict(fitted, peak_offset=values[0] * 1e-3, peak_gain=values[1]))
         model = peak_run(parameters, drive, top[:, 0], slope, reference, step)
-        return (model[rows, last] - top[rows, last]) * 1e3
+        return (model[rows, last] - top[rows, last]) * 1e3 / allowed
 
     result = least_squares(held_residual, [fitted["peak_offset"] * 1e3, fitted["peak_gain"]], bounds=([-30, 0.8], [30, 1.2]),
                            x_scale=[1, 0.01])
