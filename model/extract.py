@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.table import MeasureError, column, read  # noqa: E402
 from model import spice  # noqa: E402
-from model.instance import instance_line, model_card  # noqa: E402,F401
 
 VBL = 0.65
 VTH = 0.67
@@ -517,8 +516,8 @@ def discriminator(folder, header, netlist, vdd):
     points = [(0, VBL)]
     starts = []
     for number, overdrive in enumerate(overdrives):
-        start = 2e-6 + number * 4e-6
-        points += [(start, VBL), (start + 2e-9, VTH + overdrive), (start + 2e-6, VTH + overdrive), (start + 2e-6 + 2e-9, VBL)]
+        start = 1e-6 + number * 2e-6
+        points += [(start, VBL), (start + 2e-9, VTH + overdrive), (start + 1e-6, VTH + overdrive), (start + 1e-6 + 2e-9, VBL)]
         starts.append(start + 1e-9)
     body = spice.SUPPLIES + f"""
 vvth vth 0 {VTH}
@@ -526,7 +525,7 @@ vin in 0 dc {VTH} pwl({spice.pwl(points)})
 xdisc vdd 0 in vth disc ib_disc discriminator
 cdisc disc 0 5f
 """
-    stop = 2e-6 + len(overdrives) * 4e-6
+    stop = 1e-6 + len(overdrives) * 2e-6
     sweep, steps = spice.run(folder, "discriminator", spice.deck("discriminator", body, f"""
 dc vin {VTH - 0.015:.6g} {VTH + 0.015:.6g} 0.0002
 wrdata disc_dc.txt v(disc)
@@ -613,7 +612,6 @@ def extract(folder, header, netlist, vdd):
     parameters.update(fit_buffer(sources, pins, {name: parameters[name] for name in ("buffer_offset", "buffer_resistance")}))
 
     parameters.update(discriminator(folder, header, netlist, vdd))
-    parameters["in_rest"] = 0.0
     return parameters
 
 
@@ -623,7 +621,7 @@ ORDER = ("vdd", "csa_gain", "csa_slow_share", "csa_tau_slow", "csa_tau_reset", "
          "holder_gm", "holder_clip", "holder_gm_fast", "holder_clip_fast", "holder_cap", "holder_offset",
          "peak_offset", "peak_gain", "peak_gm", "peak_width", "peak_tau", "peak_current_max", "hold_cap",
          "bleed_current", "reset_conductance", "buffer_offset", "buffer_tau", "buffer_slew", "buffer_resistance",
-         "disc_offset", "disc_tau", "disc_width", "in_rest")
+         "disc_offset", "disc_tau", "disc_width")
 
 
 def ordered(parameters):
