@@ -15,9 +15,9 @@ RATE = 20e3
 CHARGE = 8e-15
 SEED = 20
 QUIET = 0.1e-3
-# The holder's loop time constant is holder_cap / (holder_gm * corr_gain), about 0.55 ms at tt
-# and 0.8 ms at most over the corners, so 4 ms settles the shift to well under 1 % before the
-# 6 ms over which it is measured.
+# The holder's loop time constant is holder_cap / (holder_gm * corr_gain), 0.49 to 0.63 ms over
+# the corners, so 4 ms (more than six time constants) settles the shift to well under 1 % before
+# the 6 ms over which it is measured.
 SETTLE = 4e-3
 MEASURE = 6e-3
 PULSE = 4e-9
@@ -65,7 +65,7 @@ def main():
     loop = parameters["holder_cap"] / (parameters["holder_gm"] * parameters["corr_gain"])
     print(f"loop_time_constant_ms = {loop * 1e3:.4f}")
     print(f"hits = {len(hits)}")
-    print(f"measured_hits = {np.count_nonzero(hits >= settled)}")
+    print(f"settled_hits = {np.count_nonzero(hits >= settled)}")
     print(f"baseline_change_first_half_mv = {first * 1e3:.4f}")
     print(f"baseline_change_second_half_mv = {second * 1e3:.4f}")
     print(f"baseline_change_mv = {shift * 1e3:.4f}")

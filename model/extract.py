@@ -527,7 +527,7 @@ cdisc disc 0 5f
 """
     stop = 1e-6 + len(overdrives) * 2e-6
     sweep, steps = spice.run(folder, "discriminator", spice.deck("discriminator", body, f"""
-dc vin {VTH - 0.015:.6g} {VTH + 0.015:.6g} 0.0002
+dc vin {VTH - 0.01:.6g} {VTH + 0.01:.6g} 0.00005
 wrdata disc_dc.txt v(disc)
 tran 1n {stop:.9g} 0 2n
 wrdata disc_tran.txt v(disc)
