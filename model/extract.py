@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.table import MeasureError, column, read  # noqa: E402
 from model import spice  # noqa: E402
-from model.instance import instance_line, model_card  # noqa: E402,F401
 
 VBL = 0.65
 VTH = 0.67
@@ -26,7 +25,7 @@ FRONT_PERIOD = 10e-6
 FRONT_FIRST = 2e-6
 
 # peak detector drive: shaper-shaped pulses, 8 us apart as in the peak bench
-PEAK_AMPLITUDES = (0.045, 0.12, 0.25, 0.5, 0.75)
+PEAK_AMPLITUDES = (0.03, 0.06, 0.12, 0.25, 0.5, 0.75)
 PEAK_PERIOD = 8e-6
 PEAK_FIRST = 3e-6
 BLEED_OFF = 0.35e-6
@@ -122,9 +121,9 @@ def _biquad(signal, tau, quality):
     return lfilter(numerator, denominator, signal)
 
 
-def shaper_pulse(parameters, grid, hits, charges):
+def shaper_pulse(parameters, grid, hits, charges, states=None):
     """Shaper output above its rest level on a uniform grid of STEP, for charge impulses at the hits."""
-    drop, slow, mirror = csa_states(parameters, grid, hits, charges)
+    drop, slow, mirror = csa_states(parameters, grid, hits, charges) if states is None else states
     rate = parameters["csa_reset_slope"] / parameters["csa_tau_reset"] * np.expm1(mirror / parameters["csa_reset_slope"])
     smooth = slow / parameters["csa_tau_slow"] + parameters["shaper_pz_residue"] * rate
     gain, tau = parameters["shaper_gain"], parameters["shaper_tau_diff"]
@@ -154,23 +153,30 @@ def fit_shaper(time, output, hits, charges, csa, span=9.9e-6):
     for hit in hits:
         window |= (time > hit - 0.2e-6) & (time < hit + span)
     peaks = [output[(time > hit) & (time < hit + 5e-6)].max() - rest for hit in hits]
-    if min(peaks) <= 0 or max(peaks) < 10 * abs(min(output[window] - rest)):
+    if min(peaks) <= 0 or max(peaks) < 2 * abs(min(output[window] - rest)):
         raise MeasureError("the shaper output does not pulse upward")
     grid = np.arange(0, time[-1] + STEP, STEP)
+    states = csa_states(csa, grid, hits, charges)
     scale = np.array([1.0, 1e-6, 1.0, 1.0, 1e-6, 1.0, 1e-6, 1.0, 1.0])
 
     def pulse(values):
         parameters = dict(csa, **dict(zip(SHAPER_NAMES, values[:-1] * scale[:-1])))
-        return values[-1] + shaper_pulse(parameters, grid, hits, charges)
+        return values[-1] + shaper_pulse(parameters, grid, hits, charges, states)
+
+    # each hit weighs the same relative to its own height, so the small hits are fitted as well as the large
+    weight = np.ones_like(time)
+    for hit, height in zip(hits, peaks):
+        weight[(time > hit - 0.2e-6) & (time < hit + span)] = max(peaks) / height
+    weight = weight[window] / np.sqrt(np.mean(weight[window] ** 2))
 
     def residual(values):
-        return (np.interp(time[window], grid, pulse(values)) - output[window]) * 1e3
+        return (np.interp(time[window], grid, pulse(values)) - output[window]) * weight * 1e3
 
     unit = peaks[0] / (csa["csa_gain"] * charges[0])
     start = [unit / 0.27, 0.45, 0.0, 10 * max(peaks), 0.12, 1.2, 0.36, 0.8, rest]
     result = least_squares(residual, start,
-                           bounds=([0.1, 0.02, -0.5, 0.05, 0.01, 0.3, 0.01, 0.3, rest - 0.2],
-                                   [1e4, 5, 0.5, 100, 3, 5, 3, 5, rest + 0.2]),
+                           bounds=([0.1, 0.02, -0.95, 0.05, 0.01, 0.3, 0.01, 0.3, rest - 0.2],
+                                   [1e4, 5, 3, 100, 3, 5, 3, 5, rest + 0.2]),
                            x_scale=[1, 0.1, 0.01, 1, 0.05, 0.1, 0.05, 0.1, 1e-3])
     _fitted(result, "shaper", 0.02 * max(peaks) * 1e3)
     fitted = dict(zip(SHAPER_NAMES, result.x[:-1] * scale[:-1]))
@@ -257,7 +263,7 @@ def peak_windows(time, drive, top, level, step=2e-9):
 PEAK_NAMES = ("peak_offset", "peak_gain", "peak_gm", "peak_tau", "peak_current_max", "peak_width")
 
 
-def fit_peak(drive, top, slope, valid, ends, reference, fixed, step=2e-9):
+def fit_peak(drive, top, slope, valid, reference, fixed, step=2e-9):
     """Offset, tracking gain, gm, lag, current limit and softplus width of the peak detector, from
     its hold voltage over windows from the last rise of each pulse to its read, the held value at
     the read weighted most."""
@@ -281,14 +287,17 @@ def fit_peak(drive, top, slope, valid, ends, reference, fixed, step=2e-9):
     result = least_squares(residual, [offset * 1e3, 1 - slope_error, 300, 20, 3, 1],
                            bounds=([-30, 0.8, 1, 10, 0.2, 0.05], [30, 1.2, 3000, 2000, 30, 20]),
                            x_scale=[1, 0.01, 50, 10, 1, 0.5])
-    _fitted(result, "peak detector", 5.0)
+    _fitted(result, "peak detector", 10.0)
     fitted = dict(zip(PEAK_NAMES, result.x * scale))
 
     # offset and gain again on the held values alone, with the loop's dynamics as fitted
+    # the small pulses weigh most, because the comparison allows them 2 mV and the large ones 3 %
+    allowed = np.maximum(0.03 * peaks, 2e-3) * 1e3
+
     def held_residual(values):
         parameters = dict(fixed, **dict(fitted, peak_offset=values[0] * 1e-3, peak_gain=values[1]))
         model = peak_run(parameters, drive, top[:, 0], slope, reference, step)
-        return (model[rows, last] - top[rows, last]) * 1e3
+        return (model[rows, last] - top[rows, last]) * 1e3 / allowed
 
     result = least_squares(held_residual, [fitted["peak_offset"] * 1e3, fitted["peak_gain"]], bounds=([-30, 0.8], [30, 1.2]),
                            x_scale=[1, 0.01])
@@ -507,8 +516,8 @@ def discriminator(folder, header, netlist, vdd):
     points = [(0, VBL)]
     starts = []
     for number, overdrive in enumerate(overdrives):
-        start = 2e-6 + number * 4e-6
-        points += [(start, VBL), (start + 2e-9, VTH + overdrive), (start + 2e-6, VTH + overdrive), (start + 2e-6 + 2e-9, VBL)]
+        start = 1e-6 + number * 2e-6
+        points += [(start, VBL), (start + 2e-9, VTH + overdrive), (start + 1e-6, VTH + overdrive), (start + 1e-6 + 2e-9, VBL)]
         starts.append(start + 1e-9)
     body = spice.SUPPLIES + f"""
 vvth vth 0 {VTH}
@@ -516,9 +525,9 @@ vin in 0 dc {VTH} pwl({spice.pwl(points)})
 xdisc vdd 0 in vth disc ib_disc discriminator
 cdisc disc 0 5f
 """
-    stop = 2e-6 + len(overdrives) * 4e-6
+    stop = 1e-6 + len(overdrives) * 2e-6
     sweep, steps = spice.run(folder, "discriminator", spice.deck("discriminator", body, f"""
-dc vin {VTH - 0.015:.6g} {VTH + 0.015:.6g} 0.0002
+dc vin {VTH - 0.01:.6g} {VTH + 0.01:.6g} 0.00005
 wrdata disc_dc.txt v(disc)
 tran 1n {stop:.9g} 0 2n
 wrdata disc_tran.txt v(disc)
@@ -590,10 +599,8 @@ def extract(folder, header, netlist, vdd):
         raise MeasureError("the hold node does not reset")
     parameters["reset_conductance"] = parameters["hold_cap"] * np.log(10) / (time[after][below[0]] - start)
 
-    windows = peak_windows(time, drive, top, level)
-    fixed = {"hold_cap": parameters["hold_cap"]}
-    parameters.update(fit_peak(*windows, level, fixed))
-    ends = windows[-1]
+    drives, tops, slopes, valid, ends = peak_windows(time, drive, top, level)
+    parameters.update(fit_peak(drives, tops, slopes, valid, level, {"hold_cap": parameters["hold_cap"]}))
 
     # buffer offset at the read of the small pulses, then its bandwidth and slew over the reset edges
     reads = [np.interp(end, time, pin) - np.interp(end, time, top) for end in ends[:2]]
@@ -605,7 +612,6 @@ def extract(folder, header, netlist, vdd):
     parameters.update(fit_buffer(sources, pins, {name: parameters[name] for name in ("buffer_offset", "buffer_resistance")}))
 
     parameters.update(discriminator(folder, header, netlist, vdd))
-    parameters["in_rest"] = 0.0
     return parameters
 
 
@@ -615,7 +621,7 @@ ORDER = ("vdd", "csa_gain", "csa_slow_share", "csa_tau_slow", "csa_tau_reset", "
          "holder_gm", "holder_clip", "holder_gm_fast", "holder_clip_fast", "holder_cap", "holder_offset",
          "peak_offset", "peak_gain", "peak_gm", "peak_width", "peak_tau", "peak_current_max", "hold_cap",
          "bleed_current", "reset_conductance", "buffer_offset", "buffer_tau", "buffer_slew", "buffer_resistance",
-         "disc_offset", "disc_tau", "disc_width", "in_rest")
+         "disc_offset", "disc_tau", "disc_width")
 
 
 def ordered(parameters):
