@@ -31,8 +31,8 @@ READY_WITHIN = 3e-6
 CLEAR_WITHIN = 1e-6
 REARM_WITHIN = 1e-6
 FLAG_WITHIN = 4 * PERIOD
-HOLD_FLOOR = 2e-3
-HOLD_SHARE = 0.03
+HELD_LIMIT = 20e-3
+SETTLED_LIMIT = 2e-3
 DROOP_LIMIT = 2e-3
 
 SIGNALS = ("sh_out", "hold", "disc", "ready", "pileup", "bleed_en", "hold_reset", "ack", "rst_n", "inj_source")
@@ -215,8 +215,7 @@ def first(times, what):
     return float(times[0])
 
 
-def read_cycle(trace, checks, case, hit, ack_rise, ack_fall, pileup=False, ready_after=None, idle_before=True, check_hold=True,
-               held=lambda peak: peak):
+def read_cycle(trace, checks, case, hit, ack_rise, ack_fall, pileup=False, ready_after=None, idle_before=True, check_hold=True):
     """One hit read through the handshake: wait, ready, hold value, clear and re-arm, with the outputs of the state table."""
     try:
         if idle_before:
@@ -229,17 +228,20 @@ def read_cycle(trace, checks, case, hit, ack_rise, ack_fall, pileup=False, ready
             checks.check(case, "ready only after ack fell", ready_rise > ready_after, f"ready {ready_rise * 1e6:.3f} us")
             checks.check(case, "ready within 1 us of ack falling", ready_rise - ready_after <= CLEAR_WITHIN,
                          f"{(ready_rise - ready_after) * 1e6:.3f} us")
-        outputs_are(trace, checks, case, "wait", disc_rise + 3 * PERIOD, ready_rise - SETTLE, ready=False, bleed_en=False, hold_reset=False)
+        outputs_are(trace, checks, case, "wait", disc_rise + 3 * PERIOD + SETTLE, ready_rise - SETTLE, ready=False, bleed_en=False, hold_reset=False)
 
-        # held value against the model's own shaper peak, through its static transfer
+        # The hold at ready is judged against the shaper peak with the held_peak row's 20 mV, because
+        # the model carries the transistors' own held error (about +6 mV for 0.75 fC at tt), and it
+        # must have settled, so that the wait is long enough.
         if check_hold:
             inside = (trace.time >= hit) & (trace.time <= ready_rise)
-            baseline = trace.at("sh_out", hit)
             peak = trace.signal["sh_out"][inside].max()
-            error = trace.at("hold", ready_rise) - held(peak)
-            limit = HOLD_FLOOR + HOLD_SHARE * (peak - baseline)
-            checks.check(case, "hold at ready within 2 mV plus 3% of the shaper peak", abs(error) <= limit,
-                         f"{error * 1e3:.2f} mV against {limit * 1e3:.2f} mV")
+            held = trace.at("hold", ready_rise)
+            checks.check(case, "hold at ready within 20 mV of the shaper peak", abs(held - peak) <= HELD_LIMIT,
+                         f"{(held - peak) * 1e3:.2f} mV")
+            later = min(ready_rise + 0.5e-6, ack_rise if ack_rise is not None else trace.time[-1])
+            checks.check(case, "hold settled at ready", abs(trace.at("hold", later) - held) <= SETTLED_LIMIT,
+                         f"moved {(trace.at('hold', later) - held) * 1e3:.2f} mV by {later * 1e6:.3f} us")
 
         if ack_rise is None:
             outputs_are(trace, checks, case, "ready with no ack", ready_rise + SETTLE, trace.time[-1], ready=True, bleed_en=False, hold_reset=False)
@@ -320,10 +322,10 @@ CASES = [
 ]
 
 
-def judge(case, trace, checks, held):
+def judge(case, trace, checks):
     name, hits, acks = case.name, [time for time, _ in case.hits], case.acks
     if name in ("small", "large", "ack_late", "ack_one_cycle"):
-        read_cycle(trace, checks, name, hits[0], *acks[0], held=held)
+        read_cycle(trace, checks, name, hits[0], *acks[0])
         if name == "ack_late":
             ready_rise = trace.rises("ready", hits[0])
             if checks.check(name, "ready rose", ready_rise.size > 0):
@@ -331,26 +333,26 @@ def judge(case, trace, checks, held):
                 checks.check(name, "hold kept until the late ack", abs(droop) <= DROOP_LIMIT, f"{droop * 1e3:.2f} mV")
     elif name == "ack_early":
         no_ready(trace, checks, name, hits[0], acks[0][1], "while an early ack is high")
-        read_cycle(trace, checks, name, hits[0], *acks[1], ready_after=acks[0][1], held=held)
+        read_cycle(trace, checks, name, hits[0], *acks[1], ready_after=acks[0][1])
     elif name == "ack_held":
-        read_cycle(trace, checks, name, hits[0], *acks[0], held=held)
+        read_cycle(trace, checks, name, hits[0], *acks[0])
         no_ready(trace, checks, name, hits[1], hits[2], "for a hit while ack is held high")
-        read_cycle(trace, checks, name, hits[2], *acks[1], held=held)
+        read_cycle(trace, checks, name, hits[2], *acks[1])
     elif name == "no_ack":
-        read_cycle(trace, checks, name, hits[0], None, None, held=held)
+        read_cycle(trace, checks, name, hits[0], None, None)
     elif name in ("pileup_wait", "pileup_ready"):
         # a hit in wait spoils the held value, which pileup reports
         pileup_case(trace, checks, name, hits[1], name.split("_")[1])
-        read_cycle(trace, checks, name, hits[0], *acks[0], pileup=True, check_hold=name == "pileup_ready", held=held)
+        read_cycle(trace, checks, name, hits[0], *acks[0], pileup=True, check_hold=name == "pileup_ready")
     elif name == "pileup_double":
-        read_cycle(trace, checks, name, hits[0], *acks[0], pileup=True, held=held)
+        read_cycle(trace, checks, name, hits[0], *acks[0], pileup=True)
     elif name.startswith("reset_in_"):
         state = name.removeprefix("reset_in_")
         fall, rise = case.resets[0]
         reset_pulse(trace, checks, name, fall, rise, state)
         if len(hits) > 1:
             no_ready(trace, checks, name, rise, hits[1], "between the reset and the next hit")
-        read_cycle(trace, checks, name, hits[-1], *acks[-1], held=held)
+        read_cycle(trace, checks, name, hits[-1], *acks[-1])
     elif name == "hit_in_reset":
         no_ready(trace, checks, name, hits[0], hits[1], "for a hit in the reset state")
         outputs_are(trace, checks, name, "reset during the hit", hits[0], case.release, ready=False, bleed_en=False, hold_reset=True, pileup=False)
@@ -361,7 +363,7 @@ def judge(case, trace, checks, held):
             checks.check(name, "re-arm within 1 us of disc falling", rearm - disc_fall <= REARM_WITHIN, f"{(rearm - disc_fall) * 1e6:.3f} us")
         except MeasureError as error:
             checks.check(name, "re-arm", False, str(error))
-        read_cycle(trace, checks, name, hits[1], *acks[0], held=held)
+        read_cycle(trace, checks, name, hits[1], *acks[0])
     else:
         raise BenchError(f"no checks for case {name}")
 
@@ -420,11 +422,7 @@ def main():
             raise BenchError(f"extraction: {error}") from None
         vdd = parameters["vdd"]
 
-        # The hold settles at vbl plus peak_gain times the shaper's excursion, less peak_offset, plus the
-        # buffer's offset. Those are the transistors' own offsets, which the held_peak row judges, so the
-        # read is checked against them and not against the bare shaper peak.
-        def held(peak):
-            return VBL + parameters["peak_gain"] * (peak - VBL) - parameters["peak_offset"] + parameters["buffer_offset"]
+
         folder = here / "cases"
         folder.mkdir(parents=True, exist_ok=True)
         program = compile_rtl(folder)
@@ -434,7 +432,7 @@ def main():
             if case.name == "pileup_wait":
                 place_in_wait(case, traces["small"])
             traces[case.name] = simulate(case, folder, vdd, parameters, program, delay)
-            judge(case, traces[case.name], checks, held)
+            judge(case, traces[case.name], checks)
     except BenchError as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1

@@ -56,11 +56,18 @@ def test_late_ready_fails():
     assert any("ready within 3 us" in line for line in checks.failed)
 
 
-@pytest.mark.parametrize("error, fails", [(0.005, False), (0.015, True), (-0.015, True)])
-def test_hold_error_against_two_millivolts_and_three_percent(error, fails):
-    # 2 mV plus 3% of the 0.3 V peak is 11 mV
+@pytest.mark.parametrize("error, fails", [(0.015, False), (-0.015, False), (0.025, True), (-0.025, True)])
+def test_hold_error_against_the_held_peak_limit(error, fails):
     checks = run(trace(hold_error=error))
-    assert any("hold at ready" in line for line in checks.failed) == fails
+    assert any("hold at ready within 20 mV" in line for line in checks.failed) == fails
+
+
+def test_hold_still_moving_at_ready_fails():
+    moving = trace()
+    rising = np.clip((TIME - 4.5e-6) / 0.5e-6, 0, 1) * 0.005
+    moving.signal["hold"] = moving.signal["hold"] + np.where(TIME < 7.2e-6, rising, 0.0)
+    checks = run(moving)
+    assert any("hold settled at ready" in line for line in checks.failed)
 
 
 def test_re_arm_before_ack_falls_fails():
@@ -97,9 +104,3 @@ def test_missing_environment_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert bench.main() == 1
-
-
-def test_hold_is_judged_through_the_static_transfer():
-    checks = bench.Checks()
-    bench.read_cycle(trace(hold_error=0.015), checks, "case", HIT, 7e-6, 8e-6, held=lambda peak: peak + 0.015)
-    assert checks.failed == []

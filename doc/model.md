@@ -105,7 +105,7 @@ The values below are from `signoff sim signoff/nespeak.toml model --corner tt` o
 | disc_tau | lag | discriminator steps | 68 ns |
 | disc_width | tanh width, at most the sweep step of 0.05 mV | discriminator sweep | 0.05 mV |
 
-The bleed current is that of the drawn stack at a held level near 1.4 V with the charging device off. `peak_tau` sits on its lower bound of 10 ns, five times the replica's integration step.
+The bleed current is the droop of the drawn stack at a held level near 1.4 V with the charging device off, in the 1.6 us after the bleed is switched on again, while the bleed gate is still settling. It is below the settled bleed of about 0.7 nA that the droop bench shows over 20 us, and it only moves the model during those first microseconds, because the bleed is off from detection to re-arm. `peak_tau` sits on its lower bound of 10 ns, five times the replica's integration step.
 
 ## Benches
 
