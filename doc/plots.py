@@ -5,6 +5,7 @@ and OUT the folder for the PNG files.
 """
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +37,26 @@ def values(run):
         raise MeasureError(f"{path}: no such file")
     with path.open() as handle:
         return list(csv.DictReader(handle))
+
+
+def printed(run, bench, corner="tt"):
+    """The `name = number` lines that a command bench printed at the corner."""
+    path = Path(run) / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", path.read_text())}
+
+
+def charges(figures, prefix):
+    """Charge in fC and value of every figure named PREFIX_<charge>fc_mv, with p for the decimal point."""
+    found = []
+    for name, value in figures.items():
+        match = re.fullmatch(rf"{prefix}_(\d+)p(\d+)fc_mv", name)
+        if match:
+            found.append((float(f"{match.group(1)}.{match.group(2)}"), value))
+    if not found:
+        raise MeasureError(f"no {prefix}_*fc_mv figures")
+    return np.array(sorted(found))
 
 
 def figure(width=6.0, height=3.4):
@@ -80,6 +101,27 @@ def enc(run, out):
     fig.savefig(Path(out) / "enc.png")
 
 
+def held_peak(run, out):
+    model = charges(printed(run, "linearity"), "held")
+    transistors = charges(printed(run, "model"), "transistor")
+    slope, offset = np.polyfit(model[:, 0], model[:, 1], 1)
+    residual = (model[:, 1] - (slope * model[:, 0] + offset)) / model[-1, 1] * 100
+    fig, (axes, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 4.4), dpi=110, gridspec_kw={"height_ratios": [3, 1.3]})
+    axes.plot(model[:, 0], model[:, 1], "o-", label="model", markersize=4)
+    axes.plot(transistors[:, 0], transistors[:, 1], "s", label="transistors, extracted peak_core", markersize=5, fillstyle="none")
+    axes.set_ylabel("held amplitude (mV)")
+    axes.set_title(f"Held peak against charge at tt, {slope:.2f} mV/fC best line", fontsize=10)
+    axes.legend(fontsize=8)
+    lower.plot(model[:, 0], residual, "o-", markersize=4)
+    lower.axhline(0, color="#999999", linewidth=0.8)
+    lower.set_ylabel("from line (% FS)")
+    lower.set_xlabel("charge (fC)")
+    for each in (axes, lower):
+        each.grid(True, color="#dddddd", linewidth=0.6)
+    fig.tight_layout()
+    fig.savefig(Path(out) / "held_peak.png")
+
+
 def readout(run, out):
     data = table(run, "channel", "channel.txt")
     time = data["time"] * 1e6
@@ -107,7 +149,7 @@ def main(arguments):
         raise SystemExit("usage: python3 doc/plots.py RUN OUT")
     run, out = arguments
     Path(out).mkdir(parents=True, exist_ok=True)
-    for draw in (pulses, enc, readout):
+    for draw in (pulses, enc, held_peak, readout):
         draw(run, out)
 
 
