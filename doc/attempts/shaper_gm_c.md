@@ -1,6 +1,6 @@
 # gm-C shaper
 
-The specification asks for a CR-RC2 gm-C shaper. The shaper in the channel is active RC. A pole-zero copy of the csa reset delivers the hit's charge to a charge integrator, a passive RC pole follows, and a non-inverting gain stage with a feedback capacitor gives the last pole. Each gm-C shaper below was run in place of it, in a copy of the repository whose shaper cell held the gm-C subcircuit under the name shaper. Neither met every row that the active-RC shaper meets, so the active-RC shaper stays in the channel.
+The specification asks for a CR-RC2 gm-C shaper. The shaper in the channel is active RC. A pole-zero copy of the csa reset delivers the hit's charge to a charge integrator, a passive RC pole follows, and a non-inverting gain stage with a feedback capacitor gives the last pole. Each of the three gm-C shapers below was run in place of it, in a copy of the repository whose shaper cell held the gm-C subcircuit under the name shaper. None met every row that the active-RC shaper meets, so the active-RC shaper stays in the channel.
 
 ## Attempt 1
 
@@ -10,7 +10,7 @@ The first gm-C shaper dropped the charge integrator. The pole-zero copy fed a su
 
 ### Design
 
-The second attempt kept the charge gain ahead of the filter. The pole-zero copy and the charge integrator are those of the active-RC shaper, and the two filter poles after the integrator are gm-C lossy integrators. The capacitor across the gain stage's feedback resistor, which it needs for stability, leaves a third and faster pole there. The netlist is kept as the subcircuit shaper_gmc.
+The second attempt kept the charge gain ahead of the filter. The pole-zero copy and the charge integrator are those of the active-RC shaper, and the two filter poles after the integrator are gm-C lossy integrators. The capacitor across the gain stage's feedback resistor, which it needs for stability, leaves a third and faster pole there. Its netlist was replaced by that of attempt 3 and is described here in full.
 
 | Stage | Built from | Gain | Pole |
 |---|---|---|---|
@@ -70,3 +70,73 @@ The cause is the headroom at ss_cold. At 1.62 V and -40 C the kit's pfet_01v8 ne
 The noise of a unit is set by its degeneration and by its mirror. The mirror carries the same current as the pair with only half the degeneration drop, so its resistors and devices gave more noise than the input degeneration (66 e- against 52 e- for one input unit of the first integrator at tt, 92 e- for the whole unit). Behind the reduced charge gain, every unit costs about as much as the active-RC shaper's whole filter, whose 150 kOhm pole resistor gave 21 e- and whose gain stage gave 107 e-. A further run with every transconductor unit at twice the current (1 uA tails, half the resistors, twice the devices and capacitors) drew 16.0 uA in the shaper and still gave 434 e- at tt and 494 e- at ff_hot, with sigma_mv of 3.01 and 3.73 and the gain not retuned (`signoff sim signoff/nespeak.toml gain noise trigger --corner tt,ff_hot --samples 0 -j 2` on that variant).
 
 A gm-C shaper that meets the rows at 1.62 V and -40 C needs transconductors without a pmos diode under the signal path, or more supply than the specification allows. The plan does not have such a transconductor, so the active-RC shaper stays.
+
+## Attempt 3
+
+### Design
+
+The third attempt keeps the pole-zero copy and the charge integrator of the active-RC shaper unchanged (C1 of 0.28 pF, about 16 mV/fC at the peak of v1), and builds both filter poles from transconductors that have no pmos diode anywhere in the signal path. Each transconductor is an nmos pair with a resistor in each source and a common tail. The signal drives the side whose drain goes to vdd, and only the other side's drain reaches the filter node, so the filter node sees the pair's current through the tail and never a mirror. A degenerated pmos current source feeds each filter node, and a degenerated nmos diode on the node is the loss transconductor, which also sets the node's level. The netlist is the subcircuit shaper_gmc.
+
+| Stage | Built from | Gain | Pole |
+|---|---|---|---|
+| charge integrator | that of the active-RC shaper | 8 Cf / C1 | R1 C1 |
+| first lossy integrator | two pair units from v1 into node first, seven 0.5 uA pmos sources, one loss diode with 300 kOhm, 0.8 pF | about 2, non-inverting | C / Gm of the loss diode |
+| second lossy integrator | one pair unit from first into node second, three pmos sources, one loss diode with 300 kOhm, 0.8 pF | about 1, non-inverting | C / Gm of the loss diode |
+| gain stage | the active-RC gain stage from node second, 3 MOhm with 0.13 pF, return of 2 MOhm at 0.49 vdd | about 3.3 | R3 C3, near 0.4 us |
+
+A pair unit has a 2 uA tail of four w=4 l=4 units, 150 kOhm in each source and w=16 l=1 devices. A pmos source unit is a w=4 l=2 device over 500 kOhm (0.25 V). The fixed gate of each pair sits about 0.12 V above the rest level of its signal, so that the signal side starts below half the tail and the unipolar hit moves it through the linear middle of the pair. The first pair's reference is the integrator's reference plus a 0.5 uA unit through 250 kOhm, and the second pair's reference is a replica of the first loss diode carrying 1 uA behind a 100 kOhm resistor, so both offsets scale with the resistor corner. The filter has its own sink diode and reference dividers, and every bias and reference node of the filter is filtered through 20 MOhm.
+
+At tt the rest levels are 0.93 V (v1), 0.97 V (first) and 0.64 V (second), and at ss_cold the tails of the two pairs sit at 0.15 V and 0.23 V. The loops of the design are the charge integrator, the gain stage and the two loss diodes. The stability bench had two rows added for the loss diodes (gates of xfirst_loss and xsecond_loss, named "shaper first loss" and "shaper second loss").
+
+### Problems met and fixed
+
+The first sizing (w=4 l=1 pairs, w=1 l=4 tail units, offsets of 0.2 to 0.3 V) left the tails at 0.09 to 0.10 V at ss_cold, out of saturation. A tail without output resistance no longer carries the signal side's current to the output side, so the second stage's gain fell to 0.4 and rose with the amplitude, and the gain at ss_cold ran from 19.7 mV/fC at 1 fC to 30 mV/fC at 16 fC. Wider tail units and pair devices, and offsets of about 0.12 V, which the 0.26 V swing of v1 allows, made the gain flat within 4% at tt and 11% at ss_cold. Raising the integrator's reference to 1.15 V to give the tails more room pinned the charge integrator at ss_cold, so its reference stays near 0.93 V.
+
+The first noise run gave 631 e- at tt. Every bias current of the filter enters a filter node at DC, so the noise of the bias chain reaches the output with the filter's DC gain, and it showed as 336 e- from the sink that feeds the pmos source reference and 279 e- from the 2 MOhm filter resistor of the tail bias. Filters of 20 MOhm with 40 pF on the tail and pmos source gates, 20 MOhm on the two pair references and four units in the pmos source reference brought the figure to 402 e-. The gain stage then had 40.3 degrees at tt with 0.05 pF across its feedback resistor, and 0.13 pF gave the margins below, at the cost of a slower third pole.
+
+### Figures
+
+All figures come from `signoff sim signoff/nespeak.toml gain noise stability trigger --corner tt,ss_cold,ff_hot --samples 0 -j 2`, run on a copy of commit 29c24a5 whose shaper cell held shaper_gmc under the name shaper, with the two stability rows added. The active-RC figures are from the same command on commit 7bfb0e0. The peaking time is read from the gain bench's waveform at 1 fC, from the injection edge to the peak, and the supply current from an operating point of the gain bench with a 0 V source in the shaper's supply, for both shapers.
+
+| Figure | Limit | tt | ss_cold | ff_hot | active RC, tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|
+| enc (e- rms) | at most 450 | 391 | 400 | 426 | 324 / 298 / 375 |
+| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 41.7, 41.3, 40.2 | 43.0, 41.9, 38.8 | 43.7, 43.4, 41.6 | 39.3 to 39.4 / 35.4 to 35.7 / 43.9 to 44.0 |
+| tail (%) | within 1 | 0.52 | 0.78 | 0.43 | 0.47 / 0.60 / 0.43 |
+| stability_shaper (deg) | at least 45 | 49.9 | 57.2 | 46.7 | 52.6 / 53.9 / 51.6 |
+| shot_ratio | at least 1 | 2.23 | -1.31 | -9.19 | 3.15 / 2.95 / 3.30 |
+| trigger sigma_mv | no growth | 2.62 | 2.76 | 2.98 | 2.05 / 1.70 / 2.65 |
+| trigger rice_mv | no growth | 13.86 | 14.48 | 15.82 | 10.94 / 9.07 / 14.10 |
+| trigger margin_mv | at least 0 | 12.2 | 7.8 | 13.7 | 12.2 / 10.6 / 10.2 |
+| peaking time at 1 fC (us) | 0.78 to 1.23 | 1.21 | 1.39 | 1.09 | 1.00 / 1.06 / 0.93 |
+| shaper supply current (uA) | about 25 | 20.4 | 19.1 | 21.1 | 9.3 / 9.2 / 9.4 |
+
+The loop margins of the stability bench, in degrees:
+
+| Loop | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| charge integrator | 70.9 | 75.1 | 66.8 |
+| gain stage | 49.9 | 57.2 | 46.7 |
+| first loss diode | 91.9 | 92.1 | 91.9 |
+| second loss diode | 90.7 | 91.1 | 90.4 |
+
+The shares of the noise at tt, from the per-device noise of the noise bench integrated from 100 Hz to 100 MHz and summed in quadrature, are below. The bias chain includes the shaper's output of the bias cell, whose noise reaches the filter through the tail and pmos source gates.
+
+| Source at tt | e- rms |
+|---|---|
+| bias chain (bias cell output, filter sink diode and its 20 MOhm resistor, pmos source reference) | 168 |
+| tails of the three pair units | 135 |
+| charge integrator and pole-zero copy | 111 |
+| gain stage | 93 |
+| pmos sources | 60 |
+| pairs and their degeneration | 50 |
+| loss diodes | 42 |
+| pair references | 34 |
+
+### Why it misses
+
+The attempt meets enc, gain, tail and stability at the three corners, and the trigger margin stays positive. It misses shot_noise at ss_cold and ff_hot, and its peaking time at ss_cold (1.39 us) is above the plan's range. Its enc is 14 to 34% above the active-RC shaper's, and the trigger's sigma_mv grew by 28%, 62% and 12%.
+
+The shot_noise miss comes from the same cause as most of the excess noise. Each filter node carries bias currents (the pmos sources, the output sides of the pairs, the loss diode) that reach the output with the filter's DC gain, while the active-RC shaper's pole resistor carries none. Their noise, largely the flicker noise of the bias devices, leaves a hump in the output spectrum between the corners of the bias filters and the baseline loop (in the first noise run, 1.9 mV of the 2.2 mV that the pmos source reference sink gave at the output was flicker noise). At ff_hot the output spectrum of the noise bench is 19 to 37 uV/√Hz from 100 Hz to 1 kHz with the leakage and 22 to 58 uV/√Hz without it, against about 3 uV/√Hz from 10 kHz to 100 kHz. The noise bench's second operating point, with the detector's leakage removed, moves v1 by 12 mV and the filter levels by 20 mV, and the hump changes by more than the 2qI term that shot_ratio measures, so ENC without leakage came out above ENC with it. The tails add a further 135 e- because a pair whose output leaves from one side only passes half of its tail noise to the filter node, which a mirror would have cancelled.
+
+A gm-C shaper that meets every row at 1.62 V and -40 C therefore needs filter nodes whose bias currents do not reach the output at DC, as in a fully differential filter with a common-mode loop, or bias filtering well below the baseline loop's 400 Hz, which takes several hundred pF of gate capacitor at these resistor values. The active-RC shaper stays in the channel.
