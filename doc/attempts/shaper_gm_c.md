@@ -75,7 +75,7 @@ A gm-C shaper that meets the rows at 1.62 V and -40 C needs transconductors with
 
 ### Design
 
-The third attempt keeps the pole-zero copy and the charge integrator of the active-RC shaper unchanged (C1 of 0.28 pF, about 16 mV/fC at the peak of v1), and builds both filter poles from transconductors that have no pmos diode anywhere in the signal path. Each transconductor is an nmos pair with a resistor in each source and a common tail. The signal drives the side whose drain goes to vdd, and only the other side's drain reaches the filter node, so the filter node sees the pair's current through the tail and never a mirror. A degenerated pmos current source feeds each filter node, and a degenerated nmos diode on the node is the loss transconductor, which also sets the node's level. The netlist is the subcircuit shaper_gmc.
+The third attempt keeps the pole-zero copy and the charge integrator of the active-RC shaper unchanged (C1 of 0.28 pF, about 16 mV/fC at the peak of v1), and builds both filter poles from transconductors that have no pmos diode anywhere in the signal path. Each transconductor is an nmos pair with a resistor in each source and a common tail. The signal drives the side whose drain goes to vdd, and only the other side's drain reaches the filter node, so the filter node sees the pair's current through the tail and never a mirror. A degenerated pmos current source feeds each filter node, and a degenerated nmos diode on the node is the loss transconductor, which also sets the node's level. The netlist is the subcircuit shaper_gmc, kept as it was run. Its pole-zero copy is that of the csa before the reset resistor was added (Charge amplifier failures, "Reset without a res_high_po resistor"), so it matches the csa of commit 7bfb0e0 and not the present one.
 
 | Stage | Built from | Gain | Pole |
 |---|---|---|---|
