@@ -115,7 +115,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
    * - V4
      - The shaper is active RC (two Miller op-amps with res_high_po feedback) where the specification names a CR-RC2 gm-C shaper.
      - departs from the specification
-     - Two gm-C shapers were built and run in place of it (recorded in "gm-C shaper"). Without a charge integrator ahead of the filter the ENC rose to 424 to 472 e-, and with one the transconductors' linear range at ss_cold forced the charge gain down to 12 mV/fC and the ENC rose to 459 to 562 e-. The active-RC shaper stays.
+     - Three gm-C shapers were built and run in place of it (recorded in "gm-C shaper"). Without a charge integrator ahead of the filter the ENC rose to 424 to 472 e-, and with one the transconductors' linear range at ss_cold forced the charge gain down to 12 mV/fC and the ENC rose to 459 to 562 e-. Transconductors with no pmos diode in the signal path met the ENC (391 to 426 e-), but the bias currents on the filter nodes carried flicker noise to the output, so shot_noise failed at ss_cold and ff_hot, and the peaking time at ss_cold was 1.39 us. The active-RC shaper stays.
      - ``shaper_gm_c`` in ``signoff/pending``
    * - V5
      - Decks equal at DC started with csa_out at 1.042 or 1.096 V at tt, and in the second state every hit undershot by 12 to 23% for 3 to 5 us.
