@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import waveform  # noqa: E402
 from measure.table import MeasureError, column, read  # noqa: E402
 from model import extract  # noqa: E402
-from model.instance import instance_line, model_card  # noqa: E402
+from model.benches import loaded_model  # noqa: E402
 
 RTL = Path("rtl/sequencer.sv")
 OSDI = Path("build/model/nespeak.osdi")
@@ -108,7 +108,6 @@ def deck(case, vdd, parameters, program, osdi, delay):
     for time, charge in case.hits:
         injection += [(time, level), (time + EDGE, level + charge * VOLTS_PER_FC)]
         level += charge * VOLTS_PER_FC
-    nodes = ["in", "vbl", "vth", "bleed_en", "hold_reset", "fast", "sh_out", "hold", "disc", "0"]
     return f"""sequencer around the channel model, case {case.name}
 vvbl vbl_source 0 0.65
 rvbl vbl_source vbl 1k
@@ -141,14 +140,7 @@ adrive [ready_bit pileup_bit bleed_en_bit hold_reset_bit] [ready pileup bleed_en
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * channel model with the wire and pin loads of the channel
-{model_card()}
-{instance_line("nchannel", nodes, parameters)}
-cw_sh_out sh_out 0 40f
-cdisc disc 0 5f
-cw_bleed_en bleed_en 0 15f
-cw_hold_reset hold_reset 0 15f
-chold hold 0 10p
-
+{loaded_model(parameters)}
 .control
 pre_osdi {osdi}
 set num_threads=1

@@ -1,7 +1,7 @@
 """Stimuli and decks that the model, rate and linearity benches share."""
 
 from model import spice
-from model.instance import instance_line, model_card
+from model.instance import PORTS, instance_line, model_card
 
 INJECTION = 50e-15
 EDGE = 2e-9
@@ -51,8 +51,6 @@ def model_body(parameters, stimulus, injection="charge"):
     through the 50 fF injection or from a current source, because the detector's capacitance and
     leakage are part of the extracted parameters."""
     source = ("rinj inj_source inj 50\ncinj inj in 50f\n" if injection == "charge" else "")
-    nodes = {"in": "in", "vbl": "vbl", "vth": "vth", "bleed_en": "bleed_en", "hold_reset": "hold_reset", "fast": "fast",
-             "sh_out": "sh_out", "hold": "hold", "disc": "disc", "vss": "0"}
     return f""".param vdd={parameters["vdd"]:.6g}
 .param vth_offset=0.02
 vvbl vbl_source 0 0.65
@@ -61,7 +59,13 @@ cvbl vbl 0 100n
 .include {spice.ROOT / "benches" / "threshold.inc"}
 {source}{stimulus}
 vfast fast 0 0
-{model_card()}
+{loaded_model(parameters)}"""
+
+
+def loaded_model(parameters):
+    """The model on nets named as its ports, with the wire and pin loads of the channel."""
+    nodes = {port: "0" if port == "vss" else port for port in PORTS}
+    return f"""{model_card()}
 {instance_line("nchannel", nodes, parameters)}
 cw_sh_out sh_out 0 40f
 cdisc disc 0 5f
