@@ -97,23 +97,29 @@ The sequencer through the stock OpenROAD-flow-scripts flow on sky130hd, from `rt
 
     make flow
 
-Each block's shortest bench at the crossings of supply, temperature and passives, outside CI (`doc/crossings.rst` has the last run):
+Each block's shortest bench at the crossings of supply, temperature and passives, outside CI (the document "Crossings" in `doc/` has the last run):
 
     make crossings
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module (`requirements.txt`).
+The datasheet's curves, from the run folder that `make check` leaves (`RUN=` names another folder):
 
-The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
+    make plots
+
+`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, OpenVAF (the channel model), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`).
+
+The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, OpenVAF-reloaded (as installed, it prints no version), OpenROAD 26Q2 with the OpenROAD-flow-scripts installed in `$FLOW_HOME`, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, `peak.spice` and `channel.spice` above them, and the gm-C shaper that was tried |
+| `spice/` | one hand-written subcircuit per block, `peak.spice` and `channel.spice` above them, and the last gm-C shaper that was tried |
 | `rtl/` | the sequencer, its Yosys script, the writer of its SPICE netlist and its d_cosim wrapper |
+| `model/` | the channel's Verilog-A model, its parameter extraction and the decks that the model benches share |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints, report script and runner |
 | `layout/` | the peak_core layout script and the picture writer |
-| `benches/` | the ngspice decks, the stability script and the crossing corners |
+| `benches/` | the ngspice decks, the stability, model, rate, linearity and sequencer scripts, the sequencer's reset testbench and the crossing corners |
 | `measure/` | the figures that the benches compute outside ngspice, in Python |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, the netlist writer and the stability script, and the planted faults |
-| `doc/` | the design review, design failures, attempts at rows still open, the crossings, kit hazards and the layout picture |
+| `tests/` | tests of the measurement code, the fits, the netlist writer, the stability, sequencer and flow scripts, and the planted faults |
+| `doc/` | the datasheet and its curves, the model, the design review, design failures, attempts at rows still open, the crossings and kit hazards |
