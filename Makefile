@@ -8,19 +8,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sequencer layout model
 
-sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer.vvp
+sequencer: build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.so
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv rtl/synth.tcl rtl/to_spice.py
 	mkdir -p build/sequencer
 	LIBERTY=$(LIBERTY) OUT=build/sequencer TMPDIR=/tmp yosys -q -l build/sequencer/synth.log -c rtl/synth.tcl
 	python3 rtl/to_spice.py build/sequencer/sequencer.json $(CELLS) $(LIBERTY) $@
 
-# gate netlist for d_cosim, flops with a 1 ns clock-to-q and no other delay
 build/sequencer/sequencer.v: build/sequencer/sequencer.spice
 
-build/sequencer/sequencer.vvp: build/sequencer/sequencer.v
-	printf '`timescale 1ns / 1ps\n' | cat - $< > build/sequencer/sequencer_timed.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s sequencer -o $@ -l $(MODELS)/primitives.v -l $(MODELS)/sky130_fd_sc_hd.v build/sequencer/sequencer_timed.v
+# the RTL as a Verilator library for d_cosim, with the kit's clock gate model
+# Icarus in d_cosim was dropped because its shim hung in one run in a few hundred (kit and simulator hazards).
+build/sequencer/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
+	rm -rf build/sequencer/verilator && mkdir -p build/sequencer/verilator
+	cd build/sequencer/verilator && ngspice -- vlnggen -DFUNCTIONAL -DUNIT_DELAY= -Wno-fatal --top-module sequencer_cosim \
+	    $(abspath rtl/sequencer_cosim.v) $(abspath rtl/sequencer.sv) $(MODELS)/primitives.v $(MODELS)/sky130_fd_sc_hd.v \
+	    < /dev/null > vlnggen.log 2>&1
+	test -f build/sequencer/verilator/sequencer_cosim.so || { tail -20 build/sequencer/verilator/vlnggen.log; exit 1; }
+	cp build/sequencer/verilator/sequencer_cosim.so $@
 
 model: build/model/nespeak.osdi
 

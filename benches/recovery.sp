@@ -15,8 +15,7 @@ xmicrocontroller vdd ready ack microcontroller
 .control
 set wr_singlescale
 set wr_vecnames
-* a 10 ns step limit, because a step rejected after Icarus has moved on voids the run (kit and simulator hazards)
-tran 1n 18u 0 10n
+tran 1n 18u 0 20n
 wrdata recovery.txt v(hold) v(ready) v(inj_source) v(vbl) v(vdd)
 .endc
 .end

@@ -16,7 +16,7 @@ from measure.table import MeasureError, column, read  # noqa: E402
 from model import extract  # noqa: E402
 from model.benches import loaded_model  # noqa: E402
 
-RTL = Path("rtl/sequencer.sv")
+LOGIC = Path("build/sequencer/sequencer_cosim.so")
 OSDI = Path("build/model/nespeak.osdi")
 
 PERIOD = 100e-9
@@ -131,11 +131,11 @@ ctimer timer_ramp 0 1p
 btimer_discharge timer_ramp 0 i = v(disc) < {0.5 * vdd} ? v(timer_ramp) / 1k : 0
 blong long_pulse 0 v = {0.5 * vdd} * (1 + tanh((v(timer_ramp) - {0.5 * vdd}) / 0.01))
 
-* sequencer RTL in icarus
+* sequencer RTL in verilator
 aread [clk rst_n disc long_pulse ack] [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] read
 .model read adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd}
 alogic [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
-.model logic d_cosim simulation="ivlng" sim_args=["{program}"]
+.model logic d_cosim simulation="{program}"
 adrive [ready_bit pileup_bit bleed_en_bit hold_reset_bit] [ready pileup bleed_en hold_reset] drive
 .model drive dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
@@ -389,25 +389,15 @@ def simulate(case, folder, vdd, parameters, program, delay):
     return trace
 
 
-def compile_rtl(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-    program = folder / "sequencer.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "sequencer", "-o", str(program),
-                             "-l", str(models / "primitives.v"), "-l", str(models / "sky130_fd_sc_hd.v"), str(RTL)],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
-    return program.resolve()
-
-
 def main():
     checks = Checks()
     try:
         for name in ("PDK_ROOT", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if name not in os.environ:
                 raise BenchError(f"{name} is not set")
-        if not OSDI.is_file():
-            raise BenchError(f"{OSDI}: no such file; run make model")
+        for built in (OSDI, LOGIC):
+            if not built.is_file():
+                raise BenchError(f"{built}: no such file; run make all")
         try:
             parameters, here = extract.from_environment()
         except MeasureError as error:
@@ -417,7 +407,7 @@ def main():
 
         folder = here / "cases"
         folder.mkdir(parents=True, exist_ok=True)
-        program = compile_rtl(folder)
+        program = LOGIC.resolve()
         delay = timer_delay(folder, vdd)
         traces = {}
         for case in CASES:

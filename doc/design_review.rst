@@ -100,7 +100,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
    * - V1
      - A clean-clone run of ``.ci/run`` on 8 cores used 247 CPU-minutes and the channel bench hit the sign-off tool's 30 minute time-out at every corner, because the sequencer as about 1,300 kit-cell transistors forced a 1 ns step through 8 to 25 us.
      - blocks every landing
-     - The channel, threshold and recovery benches run the sequencer's gate netlist in d_cosim (Icarus) with kit buffers at its pins. The power bench keeps the kit cells at tt over a 2.5 us run. The start-up bench carries the front end without sequencers. Tolerances are set bench by bench.
+     - The channel, threshold and recovery benches run the sequencer in d_cosim with kit buffers at its pins (first its gate netlist in Icarus, then its RTL in Verilator, see C7). The power bench keeps the kit cells at tt over a 2.5 us run. The start-up bench carries the front end without sequencers. Tolerances are set bench by bench.
      - ``.ci/run`` on commit 9ea6b37 in a fresh clone: 266 s of wall time and 30 min 18 s of user time on 8 cores, with the peak bench (20 samples) as the slowest at one corner, about 4 minutes
    * - V2
      - held_peak with 20 samples spread to -61.3 and +56.3 mV at ss_cold. The class-A buffer pulled the pin down at 0.14 V/us after a reset, the two OTAs had 6 um2 pairs, and 16 fC read 4 to 17 mV low at ss_cold.
@@ -142,3 +142,8 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - departs from the specification
      - A 2 MOhm res_high_po resistor sits under the sensing pmos, which is four times wider so that out keeps its level, and the shaper's pole-zero copy carries the same resistor and device.
      - rows ``gain``, ``tail``, ``enc``, ``startup`` and ``recovery``
+   * - C7
+     - In a CI run the sequencer bench hung in one of its d_cosim runs, with ngspice and the Icarus thread of ngspice 45's shim each waiting for the other. There is no time limit on a run, so one hang in a few hundred runs stops CI.
+     - blocks the design
+     - The clocked benches run the sequencer's RTL as a Verilator library (vlnggen) in d_cosim, evaluated in ngspice's own thread. The gate netlist is run as kit cells in the power bench and in Icarus in the reset test, and timed by the flow.
+     - rows ``function``, ``ready_small``, ``ready_large``, ``clear``, ``idle_edges``, ``pileup_double``, ``logic_bench``, ``logic_reset_gates``, ``power_armed``

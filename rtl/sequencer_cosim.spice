@@ -1,4 +1,4 @@
-* sequencer: the synthesised gate netlist in icarus, with kit cells at its pins
+* sequencer: the rtl in verilator, with kit cells at its pins
 .subckt sequencer VPWR VGND clk rst_n disc long_pulse ack ready pileup bleed_en hold_reset
 
 * inputs, each read by a kit buffer
@@ -10,9 +10,9 @@ xack_in ack VGND VGND VPWR VPWR ack_cell sky130_fd_sc_hd__buf_1
 aread [clk_cell rst_n_cell disc_cell long_pulse_cell ack_cell] [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] read
 .model read adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 
-* logic, ports in the order of the verilog module
+* logic, one input and one output vector in the order of sequencer_cosim.v
 alogic [clk_bit rst_n_bit disc_bit long_pulse_bit ack_bit] [ready_bit pileup_bit bleed_en_bit hold_reset_bit] logic
-.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer.vvp"]
+.model logic d_cosim simulation="$ROOT/build/sequencer/sequencer_cosim.so"
 
 * outputs, each driven by a kit buffer
 adrive [ready_bit pileup_bit bleed_en_bit hold_reset_bit] [ready_cell pileup_cell bleed_en_cell hold_reset_cell] drive

@@ -105,16 +105,16 @@ The datasheet's curves, from the run folder that `make check` leaves (`RUN=` nam
 
     make plots
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the channel benches run the sequencer's gate netlist in ngspice's d_cosim), ngspice with XSPICE, OpenVAF (the channel model), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`).
+`make check` needs `signoff`, the project's sign-off command, which is installed on the design machines and is not part of this repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason. The build also needs Yosys with read_slang, Icarus Verilog (the reset test), Verilator (the clocked benches run the sequencer's RTL in ngspice's d_cosim through vlnggen), ngspice with XSPICE, OpenVAF (the channel model), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`requirements.txt`).
 
-The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, OpenVAF-reloaded (as installed, it prints no version), OpenROAD 26Q2 with the OpenROAD-flow-scripts installed in `$FLOW_HOME`, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
+The results below were made with signoff 1.6c, ngspice 45, Yosys 0.69 with read_slang, Icarus Verilog 13.0, Verilator 5.046, OpenVAF-reloaded (as installed, it prints no version), OpenROAD 26Q2 with the OpenROAD-flow-scripts installed in `$FLOW_HOME`, Magic 8.3.629 and Netgen 1.5.321 (which signoff runs for DRC, LVS and extraction), KLayout 0.30.12 (Python module) and the sky130A PDK of open_pdks 1.0.493.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, `peak.spice` and `channel.spice` above them, and the last gm-C shaper that was tried |
-| `rtl/` | the sequencer, its Yosys script, the writer of its SPICE netlist and its d_cosim wrapper |
+| `rtl/` | the sequencer, its Yosys script, the writer of its SPICE netlist, and its d_cosim wrapper and port vectors |
 | `model/` | the channel's Verilog-A model, its parameter extraction and the decks that the model benches share |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints, report script and runner |
 | `layout/` | the peak_core layout script and the picture writer |

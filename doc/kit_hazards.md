@@ -12,4 +12,5 @@ These are the behaviours of the sky130A models and of ngspice that the blocks we
 | pfet_01v8 threshold near 1.1 V at ss_cold | a pmos mirror load starves an nmos pair above about 1 V of input | the peak and buffer OTAs are folded cascodes (Peak detector failures) |
 | res_xhigh_po in ngspice | loses its temperature coefficient and can give a false operating point | only res_high_po is used |
 | a failed `.meas` keeps its old value | a stale figure | every measure that a figure rests on is checked, and figures computed outside ngspice fail on a missing event |
-| d_cosim with Icarus cannot step back | when ngspice rejects a step after Icarus has advanced, it prints "Error: time reversal ... in Icarus Shim VPI!" and sign-off voids the run, although the run goes on | the recovery bench caps the step at 10 ns, under which the run at ss_cold with a 4.5 pF detector no longer printed it (Charge amplifier failures, "Reset without a res_high_po resistor") |
+| d_cosim with Icarus cannot step back | when ngspice rejects a step after Icarus has advanced, it prints "Error: time reversal ... in Icarus Shim VPI!" and sign-off voids the run, although the run goes on | the clocked benches no longer run Icarus in d_cosim (next row); the message had voided the recovery run at ss_cold with a 4.5 pF detector, on a copy of commit 61a0dc4 with the reset resistor added, where a 10 ns step limit removed it |
+| ngspice 45's Icarus shim for d_cosim runs Icarus in a second thread and hands over with condition variables | one sequencer bench run in a CI run of commit 52abf8a sat with no CPU time for 18 minutes, ngspice and the Icarus thread each waiting for the other, about one run in a few hundred | the clocked benches run the RTL through Verilator (vlnggen), whose shim evaluates the model in ngspice's own thread (Channel bench failures, "d_cosim with Icarus hung") |

@@ -18,3 +18,9 @@ Every run took wait to ready and back to idle, so the wait failure did not recur
 The channel and threshold benches now run the gate netlist in d_cosim with Icarus (flops with a 1 ns clock-to-q), with kit buffers at its pins, so their figures follow the RTL's order of events. The logic's timing, including recovery and removal of the synchronised reset against the gated clock, belongs to the flow's static timing. The power bench keeps the kit cells at reltol 1e-4, and the power_armed row fails if the channel is not armed at the end of its idle run.
 
 The reset synchroniser's second flop now runs on the falling edge of clk, so the state flops see the release 50 ns away from their gated clock edge. The same isolated deck at a 0.1 ns step on the new gate netlist (tt, a development deck) released reset_sync_n at 1.0718 us, on the falling edge, and armed the channel at 1.4217 us, four state clocks after the release, which is the RTL's order of events.
+
+## d_cosim with Icarus hung
+
+In the CI run of commit 52abf8a the sequencer bench stopped in its ack_early case. Its ngspice process and the Icarus thread that ngspice 45's shim starts sat for 18 minutes with no CPU time, right after the operating point, until the process was stopped by hand, so the bench gave no figure. The shim hands control between the two threads with condition variables that carry no state of their own, and the same decks had run several hundred times without it, so it was taken as a race in the shim, not in the design. A run limit by time is not used in this project, so the hang would have cost the whole CI run.
+
+The channel, threshold, recovery and pileup benches and the sequencer bench now run the sequencer's RTL, with the kit's clock gate model, as a Verilator library built by ngspice's vlnggen (`make sequencer`, build/sequencer/sequencer_cosim.so). Its shim evaluates the model in ngspice's own thread. The gate netlist, which Verilator did not run correctly from the kit's cell models (the channel never left reset, in a development deck), stays in the power bench as kit cells and in the reset test in Icarus, and its timing is the flow's. On the RTL in Verilator the channel bench at tt gave the same held value (628.6 mV) and ready 1 ns earlier (1.769 and 2.269 us), because the RTL's flops have no clock-to-q delay (`signoff sim signoff/nespeak.toml channel --corner tt` before and after the change).
