@@ -7,9 +7,9 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # asynchronous ports
-# disc, ack and rst_n arrive unrelated to clk and enter synchronisers, and the outputs go to
+# disc, long_pulse, ack and rst_n arrive unrelated to clk and enter synchronisers, and the outputs go to
 # analog switches and the microcontroller. Each keeps a 10 ns bound and no hold check.
-set async_inputs [get_ports {rst_n disc ack}]
+set async_inputs [get_ports {rst_n disc long_pulse ack}]
 set_input_delay 0 -clock clk $async_inputs
 set_output_delay 0 -clock clk [all_outputs]
 set_max_delay 10 -ignore_clock_latency -from $async_inputs

@@ -284,9 +284,11 @@ def fit_peak(drive, top, slope, valid, reference, fixed, step=2e-9):
         held = (model[rows, last] - top[rows, last]) * 1e3
         return np.r_[((model - top) * 1e3)[valid], 10 * held]
 
+    # The lag and the softplus width trade against each other near their lower bounds, where the
+    # default tolerances ran the fit to its evaluation limit at ss_cold with 0.1% left to gain.
     result = least_squares(residual, [offset * 1e3, 1 - slope_error, 300, 20, 3, 1],
                            bounds=([-30, 0.8, 1, 10, 0.2, 0.05], [30, 1.2, 3000, 2000, 30, 20]),
-                           x_scale=[1, 0.01, 50, 10, 1, 0.5])
+                           x_scale=[1, 0.01, 50, 10, 1, 0.5], ftol=1e-6, xtol=1e-6)
     _fitted(result, "peak detector", 10.0)
     fitted = dict(zip(PEAK_NAMES, result.x * scale))
 

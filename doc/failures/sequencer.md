@@ -39,3 +39,7 @@ The timer now compares the ramp with five twelfths of the supply, from a res_hig
 The delay lies 0.40 us or more above the lone 16 fC pulse and 0.45 us or more below the double at every corner. The timer cannot catch a second hit whose merged pulse ends before the ramp trips. A lone hit above 16 fC whose pulse outlasts the ramp reads as pile-up. The margins were not checked under mismatch or at the detector's 4.5 and 5.5 pF. The comparator and its divider draw about 3 uA, which took the idle power at tt from 88.4 to 94.8 uW (`signoff sim signoff/nespeak.toml power --corner tt`).
 
 The flag comes up to 3.2 us after ready, so a microcontroller that must discard piled-up readings reads pileup no sooner than 3.5 us after ready and before it raises ack. The first run of the double hit used the channel bench's microcontroller, which raises ack 1.5 us after ready, and the sequencer left ready before the count ended, so pileup never rose at tt. The pileup bench raises ack 4 us after ready. In its first cut the double came 6 us after the lone hit, and the microcontroller's delayed copy of the first ready was still high when the second ready rose, so ack answered it at once. The double now comes 10 us after the lone hit.
+
+## Flow constraints missed the timer's input
+
+The first CI run after long_pulse was added (commit 52abf8a) stopped the flow bench with "timing is not fully constrained", because the constraints listed rst_n, disc and ack as the asynchronous inputs and not long_pulse. long_pulse now has the same 10 ns bound and no hold check, and the flow bench gave 6.766 ns of setup slack, 0.207 ns of hold slack and no violations (`signoff sim signoff/nespeak.toml flow`).
