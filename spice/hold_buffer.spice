@@ -10,8 +10,8 @@ xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ 6x the sink, about 0.75 uA, below the 1 uA of the sources at every corner
 
 * folded-cascode ota
-xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 12 um2, a larger gate loads hold_int and slows the peak_core loop
-xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ twin of the sense side
+xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ one um wider than its twin, so the pin sits about 1.5 mV under hold_int against the peak loop's overshoot
+xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ 24 um2 for offset, larger still loads hold_int and slows the peak_core loop
 * folded sources, two units of the bias top a side
 xsource_sense1 fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_sense2 fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -59,3 +59,9 @@ The w=2 l=8 bias top needs more gate drive than the w=1 l=4 one, which lowered i
 ## The gate load sets the small-hit overshoot
 
 The charging gate idles at the level of the 0.5 nA bleed, so a small hit left hold_int 17 to 45 mV behind the input while the gate swung down, and the gate then returned too slowly after the peak. Small hits read 5 to 8 mV high at tt and ff_hot and 16 fC read 2 mV low (development peak runs). Raising the gate load from 12 to 40 nA pulls the gate back to the bleed level after the peak, and the same runs then spread the five charges over 1.5 mV at tt and 4.5 mV at ss_cold. More load holds large hits short, as the gate is pulled off before the charging current has fallen (about 100 nA held 16 fC 20 mV short at tt).
+
+## held_peak at ff_hot over its limit after the netlist changed
+
+The CI run of commit 09a96fd gave held_peak from -0.19 to +20.54 mV at ff_hot (mean and 3 sigma of 20 samples), where the run of commit 9ea6b37 had given +0.5 to +18.8 mV. The nominal errors had not moved (2 fC at ff_hot read 9.40 mV high before and 9.48 mV after, `signoff sim signoff/nespeak.toml peak --corner ff_hot --samples 0` on commits 61a0dc4 and 09a96fd), and the 20 samples of commit 61a0dc4 already gave +20.52 mV. The blocks had gained devices and renamed others since 9ea6b37, which gives every sample other mismatch draws, and 20 samples estimate the sigma only to about 16%. The row had no margin at ff_hot to absorb that. Per charge, the 2 fC hit at ff_hot read 10.2 mV high on average with a sigma of 3.5 mV.
+
+The buffer's offset was 0.2 mV or less at every corner (a DC sweep of hold_buffer alone), so the systematic error is the peak loop's overshoot. Three changes were run at every corner on 20 samples (`signoff sim signoff/nespeak.toml peak stability --corner tt,ss_cold,ff_hot` on copies of 09a96fd). A sense device 1 um wider than its 12 um twin moved the pin 3.2, 2.7 and 3.6 mV down at tt, ss_cold and ff_hot, but samples whose small hits now read low became the worst, and the rows spread to -13.4..+18.8, -18.9..+13.6 and -8.7..+19.9 mV. The buffer's pair at l=2 gave -4.5..+18.8, -14.3..+18.2 and +0.4..+20.0 mV, and at w=24 l=1 -4.3..+18.6, -13.8..+18.1 and +0.6..+19.8 mV, with stability_peak down from 56.2 to 53.7 deg at ff_hot. The pair is now w=24 with the sense device at w=25, which gave -9.1..+19.1, -16.6..+16.0 and -2.4..+18.8 mV. The thinnest margin is 0.9 mV, at tt.
