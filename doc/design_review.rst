@@ -101,7 +101,7 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - A clean-clone run of ``.ci/run`` on 8 cores used 247 CPU-minutes and the channel bench hit the sign-off tool's 30 minute time-out at every corner, because the sequencer as about 1,300 kit-cell transistors forced a 1 ns step through 8 to 25 us.
      - blocks every landing
      - The channel, threshold and recovery benches run the sequencer in d_cosim with kit buffers at its pins (first its gate netlist in Icarus, then its RTL in Verilator, see C7). The power bench keeps the kit cells at tt over a 2.5 us run. The start-up bench carries the front end without sequencers. Tolerances are set bench by bench.
-     - ``.ci/run`` on commit 9ea6b37 in a fresh clone: 266 s of wall time and 30 min 18 s of user time on 8 cores, with the peak bench (20 samples) as the slowest at one corner, about 4 minutes
+     - ``.ci/run`` on commit 9f56f28 in a fresh clone, with the model, rate, linearity, sequencer, pileup and flow benches added: 500 s of wall time and 54 min 32 s of user time on 8 cores, with the peak bench (20 samples) as the slowest at one corner, about 4.4 minutes
    * - V2
      - held_peak with 20 samples spread to -61.3 and +56.3 mV at ss_cold. The class-A buffer pulled the pin down at 0.14 V/us after a reset, the two OTAs had 6 um2 pairs, and 16 fC read 4 to 17 mV low at ss_cold.
      - misses a row

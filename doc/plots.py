@@ -66,7 +66,7 @@ def figure(width=6.0, height=3.4):
 
 
 def pulses(run, out):
-    data = table(run, "peak", "peak.txt")
+    data = table(run, "gain", "gain.txt")
     time, shaper, injection = data["time"], column(data, "v(sh_out)"), column(data, "v(inj_source)")
     starts = steps(time, injection, 1e-3)
     fig, axes = figure()
@@ -78,7 +78,7 @@ def pulses(run, out):
         axes.plot((time[window] - start) * 1e6, (shaper[window] - baseline) * 1e3, label=f"{charge:.1f} fC")
     axes.set_xlabel("time after the hit (us)")
     axes.set_ylabel("sh_out above its baseline (mV)")
-    axes.set_title("Shaper output at tt", fontsize=10)
+    axes.set_title("Shaper output at tt (gain bench)", fontsize=10)
     axes.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(Path(out) / "pulses.png")

@@ -18,6 +18,8 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
       ibias ---> bias ---> one bias current for each block
 ```
 
+A pulse timer beside the discriminator raises long_pulse when disc stays high longer than a lone hit of up to 16 fC keeps it, so that the sequencer also flags a second hit that arrives before the first pulse has fallen below the threshold. The channel's Verilog-A model (`model/`) takes its parameters from block simulations at each corner and carries the rate, linearity and sequencer benches.
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
@@ -37,43 +39,50 @@ nespeak is a charge-sensitive particle-hit channel on SKY130 for a low-power mic
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 9ea6b37, in a fresh clone with an empty HOME. Every bench that instantiates peak_core simulates it from its extracted layout (Magic, capacitance only), and every other block from its schematic. In the table, "extracted core" marks such a figure, and "schematic" a figure with no peak_core in its circuit. The model is not built. `signoff/nespeak.toml` ended `SIGNOFF OPEN`, with the rows marked open standing in `signoff/pending` with their reason, and `signoff/peak_core.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, its row and both planted faults).
+Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 9f56f28, in a fresh clone with an empty HOME. Every bench that instantiates peak_core simulates it from its extracted layout (Magic, capacitance only), and every other block from its schematic. In the table, "extracted core" marks such a figure, "schematic" a figure with no peak_core in its circuit, and "model" a figure of the Verilog-A model, whose parameters that run extracted from block simulations with peak_core extracted. `signoff/nespeak.toml` and `signoff/peak_core.toml` both ended `SIGNOFF PASS`. The only open item, `shaper_gm_c` in `signoff/pending`, is the specification's gm-C shaper, which three recorded attempts missed. The stretch row enc_stretch is missed at tt and ff_hot.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|
-| enc (e- rms) | at most 450 | 324 | 298 | 375 | extracted core | met |
-| enc_stretch (e- rms) | at most 300 | 324 | 298 | 375 | extracted core | stretch, missed at tt and ff_hot |
-| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.43, 39.26, 39.36 | 35.48, 35.41, 35.74 | 43.99, 43.93, 44.00 | extracted core | met |
-| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -5.4 to 17.5 | -15.1 to 16.4 | 0.5 to 18.8 | extracted core | met |
-| droop, bleed off (mV in 20 us) | -2 to 2 |  |  | -0.38 | extracted core | met |
-| bleed, bleed on (mV in 20 us) | at most 0 |  |  | -7.73 | extracted core | met |
-| function_typical, function (mV) | 524 to 756 | 632.4 | 569.5 | 710.4 | extracted core | met |
-| ready_small (us) | at most 3 | 2.27 | 2.31 | 2.16 | extracted core | met |
-| ready_large (us) | at most 3 | 1.77 | 1.81 | 1.76 | extracted core | met |
-| clear (us) | at most 1 | 0.27 | 0.24 | 0.28 | extracted core | met |
-| idle_edges | at most 0 | 0 | 0 | 0 | extracted core | met |
-| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 7.8 | 5.6 | 5.9 | extracted core | met |
-| power (uW) | at most 140 | 88.4 |  |  | extracted core | met |
-| stability_csa (deg) | at least 45 | 108.7 | 103.7 | 125.1 | schematic | met |
-| stability_shaper (deg) | at least 45 | 52.6 | 53.9 | 51.6 | schematic | met |
-| stability_baseline (deg) | at least 45 | 80.5 | 82.0 | 79.6 | schematic | met |
-| stability_peak (deg) | at least 45 | 64.3 | 65.1 | 56.2 | extracted core | met |
-| stability_buffer (deg) | at least 45 | 56.3 | 54.5 | 53.7 | schematic | met |
-| startup (ms) | at most 10 | 1.03 | 1.03 | 1.42 | extracted core | met |
-| held_small_after_large (mV), project row | -20 to 20 | 6.4 | 3.3 | 8.5 | extracted core | met |
-| ready_small_offset, vth raised by 6 mV (us), project row | at most 3 | 2.27 | 2.31 | 2.26 | extracted core | met |
-| shot_noise (ratio), project row | at least 1 | 3.15 | 2.95 | 3.30 | extracted core | met |
-| tail, 7 to 9.9 us after 0.8 to 16 fC (%), project row | -1 to 1 | 0.47 | 0.60 | 0.43 | extracted core | met |
-| startup_csa_out, startup_corr (mV), project rows | -5 to 5 | within 0.003 | within 0.001 | within 0.003 | extracted core | met |
-| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -2.53 to -0.94 | -4.06 to -2.57 | -1.30 to 0.07 | extracted core | met |
-| power_armed (V), project row | at least 1.6 | 1.8 |  |  | extracted core | met |
-| buffer_slew_rise, buffer_slew_fall (V/us), project rows | at least 1.5 | 2.33, 2.03 | 2.09, 1.94 | 2.57, 2.21 | schematic | met |
-| buffer_idle (uA), project row | at most 6 | 4.60 | 5.03 | 4.50 | schematic | met |
-| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.074 | -0.062 | -0.095 | extracted core | met |
-| model_agreement, baseline_shift, linearity |  |  |  |  |  | not built, open |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_routing |  |  |  |  |  | not built, open |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| enc (e- rms) | at most 450 | 323.6 | 298.5 | 374.5 | extracted core |
+| enc_stretch (e- rms), stretch | at most 300 | 323.6 | 298.5 | 374.5 | extracted core, missed at tt and ff_hot |
+| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.19, 39.02, 39.09 | 35.35, 35.25, 35.12 | 43.55, 43.50, 43.58 | extracted core |
+| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -9.1 to 19.1 | -16.6 to 16.0 | -2.4 to 18.8 | extracted core |
+| droop, bleed off (mV in 20 us) | -2 to 2 |  |  | -0.37 | extracted core |
+| bleed, bleed on (mV in 20 us) | at most 0 |  |  | -7.63 | extracted core |
+| function_typical, function (mV) | 524 to 756 | 627.0 | 559.5 | 702.2 | extracted core |
+| ready_small (us) | at most 3 | 2.27 | 2.31 | 2.26 | extracted core |
+| ready_large (us) | at most 3 | 1.77 | 1.81 | 1.76 | extracted core |
+| clear (us) | at most 1 | 0.28 | 0.24 | 0.28 | extracted core |
+| idle_edges | at most 0 | 0 | 0 | 0 | extracted core |
+| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 9.6 | 7.9 | 7.7 | extracted core |
+| power (uW) | at most 140 | 94.8 |  |  | extracted core |
+| stability_csa (deg) | at least 45 | 122.7 | 114.1 | 117.0 | schematic |
+| stability_shaper (deg) | at least 45 | 52.6 | 53.9 | 51.6 | schematic |
+| stability_baseline (deg) | at least 45 | 80.5 | 82.0 | 79.7 | schematic |
+| stability_peak (deg) | at least 45 | 61.2 | 61.5 | 53.7 | extracted core |
+| stability_buffer (deg) | at least 45 | 54.0 | 50.3 | 51.9 | schematic |
+| startup (ms) | at most 10 | 1.03 | 1.03 | 1.42 | extracted core |
+| model_agreement (ratio) | at most 1 | 0.28 | 0.19 | 0.54 | model against extracted core |
+| baseline_shift (mV) | at most 20 | 5.17 | 5.76 | 4.30 | model |
+| linearity (% FS), stretch | at most 0.5 | 0.071 | 0.055 | 0.118 | model |
+| logic_bench (failures) | at most 0 | 0 |  |  | RTL in d_cosim around the model |
+| logic_reset (outputs) | at most 0 | 0 |  |  | RTL in Icarus |
+| flow_setup, flow_hold (ns) | at least 0 | 6.766, 0.207 |  |  | routed, slow and fast Liberty, 5% derate |
+| flow_routing (violations) | at most 0 | 0 |  |  | routed |
+| held_small_after_large (mV), project row | -20 to 20 | 4.9 | 2.0 | 5.6 | extracted core |
+| ready_small_offset, vth raised by 6 mV (us), project row | at most 3 | 2.37 | 2.31 | 2.26 | extracted core |
+| shot_noise (ratio), project row | at least 1 | 3.13 | 2.93 | 3.27 | extracted core |
+| tail, 7 to 9.9 us after 0.8 to 16 fC (%), project row | -1 to 1 | 0.22 | 0.36 | 0.19 | extracted core |
+| startup_csa_out, startup_corr (mV), project rows | -5 to 5 | within 0.003 | within 0.001 | within 0.004 | extracted core |
+| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -3.11 to -1.48 | -3.68 to -2.51 | -2.09 to -0.60 | extracted core |
+| power_armed (V), project row | at least 1.6 | 1.8 |  |  | extracted core |
+| buffer_slew_rise, buffer_slew_fall (V/us), project rows | at least 1.5 | 2.44, 2.04 | 2.12, 1.94 | 2.78, 2.22 | schematic |
+| buffer_idle (uA), project row | at most 6 | 4.60 | 5.03 | 4.50 | schematic |
+| pileup_single, pileup_double, pileup_clear (flags), project rows | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted core |
+| logic_reset_values (errors), logic_reset_gates (outputs), project rows | 0, 0 | 0, 0 |  |  | RTL and gate netlist in Icarus |
+| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.075 | -0.063 | -0.097 | extracted core |
 
-The drawn peak_core is 23,158 um2. That CI run took 266 s of wall time and 30 minutes 18 s of user time on 8 cores. The benches' own runs (from their run folders) took about 31 CPU-minutes, of which the peak bench took 11.5 (60 runs), trigger 6.9 (60 runs), recovery 5.6 (18 runs), power 1.5, startup 1.5 and channel 1.4, and every other bench less than a minute. The crossings of supply, temperature and passives are in `doc/crossings.rst`.
+The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 23,158 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 500 s of wall time and 54 minutes 32 s of user time on 8 cores. The benches' own runs (from their run folders) took about 52 CPU-minutes, of which the peak bench took 13.1 (60 runs), recovery 10.2 (18 runs), trigger 7.7 (60 runs), the model bench 2.9, linearity 2.8, power 2.5, the flow 2.1, rate 2.1 and channel 1.9, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
 
 ## Layout
 
