@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.table import MeasureError, column, read  # noqa: E402
 from model import spice  # noqa: E402
+from model.benches import BLEED_OFF, RESET_FROM, RESET_TO  # noqa: E402
 
 VBL = 0.65
 VTH = 0.67
@@ -28,9 +29,6 @@ FRONT_FIRST = 2e-6
 PEAK_AMPLITUDES = (0.03, 0.06, 0.12, 0.25, 0.5, 0.75)
 PEAK_PERIOD = 8e-6
 PEAK_FIRST = 3e-6
-BLEED_OFF = 0.35e-6
-RESET_FROM = 5.5e-6
-RESET_TO = 6e-6
 READ_DELAY = 1.4e-6
 TEST_CURRENT = 20e-9
 
