@@ -82,7 +82,7 @@ Every figure below comes from one run of `.ci/run` (which calls `make check`, an
 | logic_reset_values (errors), logic_reset_gates (outputs), project rows | 0, 0 | 0, 0 |  |  | RTL and gate netlist in Icarus |
 | core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.075 | -0.063 | -0.097 | extracted core |
 
-The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 23,158 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 500 s of wall time and 54 minutes 32 s of user time on 8 cores. The benches' own runs (from their run folders) took about 52 CPU-minutes, of which the peak bench took 13.1 (60 runs), recovery 10.2 (18 runs), trigger 7.7 (60 runs), the model bench 2.9, linearity 2.8, power 2.5, the flow 2.1, rate 2.1 and channel 1.9, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
+The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 23,158 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 500 s of wall time and 54 minutes 32 s of user time on 8 cores. The CI run of commit 2750959, which changed only the documents, the plot script and where the extraction takes the peak bench's timing, gave the same figures in every row (values.csv compared) in 451 s of wall time and 49 minutes 38 s of user time. The benches' own runs (from their run folders) took about 52 CPU-minutes, of which the peak bench took 13.1 (60 runs), recovery 10.2 (18 runs), trigger 7.7 (60 runs), the model bench 2.9, linearity 2.8, power 2.5, the flow 2.1, rate 2.1 and channel 1.9, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
 
 ## Layout
 
