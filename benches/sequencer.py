@@ -24,7 +24,6 @@ RELEASE = 1e-6
 EDGE = 2e-9
 SETTLE = 20e-9
 VOLTS_PER_FC = 0.02
-VBL = 0.65
 
 # limits of the checks
 READY_WITHIN = 3e-6

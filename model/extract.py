@@ -11,7 +11,7 @@ from scipy.signal import bilinear, lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.table import MeasureError, column, read  # noqa: E402
+from measure.table import MeasureError, column  # noqa: E402
 from model import spice  # noqa: E402
 from model.benches import BLEED_OFF, RESET_FROM, RESET_TO  # noqa: E402
 
