@@ -206,6 +206,40 @@ def recovery(folder):
     report("error_mv", (amplitudes[2] - amplitudes[0]) * 1e3)
 
 
+def supply_step(folder, hold_delay, minimum=1e-3):
+    table = read(folder / "supply_step.txt")
+    time = column(table, "time")
+    disc, hold, ready, supply = (column(table, f"v({name})") for name in ("xdut.disc", "hold", "ready", "vdd"))
+    half = 0.5 * supply
+    hits = _hits(table)
+    if len(hits) != 1:
+        raise MeasureError(f"the supply step bench needs one hit, not {len(hits)}")
+    hit = hits[0][0]
+    steps = waveform.steps(time, supply, minimum)
+
+    # disc edges while armed, from the first step to the hit
+    armed = [start for start, _ in steps if start < hit]
+    if not armed:
+        raise MeasureError("vdd makes no step before the hit")
+    edges = waveform.crossings(time, disc, half, rising=True, start=armed[0])
+    report("edges", float(np.count_nonzero(edges < hit)))
+
+    # hold pin after each step made after the hit with ready up; a false hit from the steps
+    # raises ready early, and the pin then holds whatever the peak detector has taken
+    ready_time = waveform.first_crossing(time, ready, half, start=armed[0])
+    held = [(start, size) for start, size in steps if start > max(hit, ready_time)]
+    if not held:
+        raise MeasureError(f"vdd makes no step after the hit with ready up (ready rises at {ready_time:.4g} s)")
+    falls = waveform.crossings(time, ready, half, rising=False, start=ready_time)
+    end = held[-1][0] + hold_delay
+    if falls.size and falls[0] < end:
+        raise MeasureError(f"ready falls at {falls[0]:.4g} s, before the hold is read at {end:.4g} s")
+    for start, size in held:
+        change = (waveform.value_at(time, hold, start + hold_delay) - waveform.value_at(time, hold, start)) * 1e3
+        report(f"hold_{'up' if size > 0 else 'down'}_mv", change)
+        report("hold_mv", change)
+
+
 def threshold(folder):
     table = read(folder / "threshold.txt")
     time, ready = column(table, "time"), column(table, "v(ready)")
@@ -253,6 +287,8 @@ def main(arguments=None):
     command = commands.add_parser("channel")
     command.add_argument("--idle-from", type=float, required=True)
     command.add_argument("--idle-to", type=float, required=True)
+    command = commands.add_parser("supply_step")
+    command.add_argument("--hold-delay", type=float, required=True)
     command = commands.add_parser("startup")
     command.add_argument("--band", type=float, required=True)
     options = vars(parser.parse_args(arguments))
