@@ -7,6 +7,8 @@ vdd vdd 0 dc {vdd} pwl(0 {vdd} {step_at} {vdd} {step_at + supply_edge} {vdd + su
 vdet vdet vdd 0
 
 .include board.inc
+
+* front.inc holds fast low, as rst_n high does, so the baseline holder is in its slow mode
 .include front.inc
 .include threshold.inc
 vinj inj_source 0 0
