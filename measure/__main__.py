@@ -224,9 +224,8 @@ def supply_step(folder, hold_delay, minimum=1e-3):
     edges = waveform.crossings(time, disc, half, rising=True, start=armed[0])
     report("edges", float(np.count_nonzero(edges < hit)))
 
-    # hold pin after each step made after the hit with ready up; a false hit from the steps
-    # raises ready early, and the pin then holds whatever the peak detector has taken
-    ready_time = waveform.first_crossing(time, ready, half, start=armed[0])
+    # hold pin after each step made after the hit with the hit's own ready up
+    ready_time = waveform.first_crossing(time, ready, half, start=hit)
     held = [(start, size) for start, size in steps if start > max(hit, ready_time)]
     if not held:
         raise MeasureError(f"vdd makes no step after the hit with ready up (ready rises at {ready_time:.4g} s)")

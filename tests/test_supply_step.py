@@ -56,10 +56,10 @@ def test_supply_step_counts_edges_from_the_first_step_to_the_hit(tmp_path, capsy
     assert printed(capsys)["edges"] == [edges]
 
 
-def test_supply_step_reads_the_hold_after_a_false_ready(tmp_path, capsys):
+def test_supply_step_with_ready_before_the_hit_fails(tmp_path):
     supply_table(tmp_path, ready_rise=8e-6)
-    post.supply_step(tmp_path, hold_delay=2e-6)
-    assert printed(capsys)["hold_mv"] == pytest.approx([0.5, -0.2], abs=0.01)
+    with pytest.raises(MeasureError):
+        post.supply_step(tmp_path, hold_delay=2e-6)
 
 
 def test_supply_step_without_disc_edges_reads_zero(tmp_path, capsys):
