@@ -14,3 +14,4 @@ These are the behaviours of the sky130A models and of ngspice that the blocks we
 | a failed `.meas` keeps its old value | a stale figure | every measure that a figure rests on is checked, and figures computed outside ngspice fail on a missing event |
 | d_cosim with Icarus cannot step back | when ngspice rejects a step after Icarus has advanced, it prints "Error: time reversal ... in Icarus Shim VPI!" and sign-off voids the run, although the run goes on | the clocked benches no longer run Icarus in d_cosim (next row); the message had voided the recovery run at ss_cold with a 4.5 pF detector, on a copy of commit 61a0dc4 with the reset resistor added, where a 10 ns step limit removed it |
 | ngspice 45's Icarus shim for d_cosim runs Icarus in a second thread and hands over with condition variables | one sequencer bench run in a CI run of commit 52abf8a sat with no CPU time for 18 minutes, ngspice and the Icarus thread each waiting for the other, about one run in a few hundred | the clocked benches run the RTL through Verilator (vlnggen), whose shim evaluates the model in ngspice's own thread (Channel bench failures, "d_cosim with Icarus hung") |
+| `.if` in a deck that the sign-off tool runs | a `.if (param == 0)` block that worked in plain ngspice left the kit's parameter files undefined (`Undefined parameter [rrdl]`, `[cp1f]`) | benches that need another supply include the shared board (benches/board.inc) and write their own supply lines |
