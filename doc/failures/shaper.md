@@ -79,3 +79,48 @@ The figures after the change come from the crossings command above (gain, all se
 The channel held 716.2 mV for 16 fC at ss_cold_rc_low. The added 1 uA of sink current raised the channel's idle power at tt from 86.62 to 88.44 uW (`signoff sim signoff/nespeak.toml power --corner tt`). The gain still rises by 1.2% from 4 fC to 16 fC at ss_cold_rc_low and by 0.9% at ss_cold.
 
 Three other changes were tried and not kept. A mirror of w=32 l=2 with an output device of w=80 made the rise larger at every corner (47.62 mV/fC at 16 fC at ss_cold_rc_low, 46.97 at ff_hot), because of the added capacitance at gain_drain. A longer pair (w=10 l=4) changed no figure by more than 0.15 mV/fC. A degenerated pair with split 1 uA tails and about 70 kOhm between the sources, with the same mirror, gave 44.58 to 45.06 mV/fC at ss_cold_rc_low but raised enc to 328, 302 and 379 e- and rice_mv to 11.20, 9.27 and 14.46 mV (C1 still at 11.4 um). With split tails the noise of each tail reaches the pair differentially, which is the likely cause.
+
+## Supply-following references through current sinks tripled the ENC
+
+For the detector's cathode on vdd, the integrator reference was rebuilt as vdd less 0.5 uA through 1.41 MOhm, filtered by 3 MOhm and an accumulation-mode pmos capacitor of about 20 pF on vdd, and the passive pole capacitor was returned to vdd. The gain stage became a difference amplifier returned to vbl through the new port ref. Its minus side was 656 kOhm from vdd with two 0.5 uA sink units on the inverting node, so that the side's Thevenin level sat 0.66 V below vdd, and its plus side was 581 kOhm from pole with 2.97 MOhm and 0.12 pF to ref, a copy of the minus side's feedback.
+
+The gain stayed within 1% of the previous figures (39.08 to 39.21, 35.24 to 35.55 and 43.55 to 43.69 mV/fC at tt, ss_cold and ff_hot), the tail within 0.15%, stability_shaper was 60.5, 59.8 and 61.9 deg, and startup, startup_csa_out and startup_corr were met (`signoff sim signoff/nespeak.toml gain noise stability startup --corner tt,ss_cold,ff_hot`). The ENC rose to 669, 744 and 619 e- against 324, 299 and 375 e-. Per-device .noise at ff_hot showed each of the two sink units on the inverting node at 238 e-, and the shared sink bias (its filter resistor, diode and mirror) at 170 to 190 e-, because the noise of a current that sets a level through a resistor reaches sh_out with the gain stage's full gain. A level set by a current through a resistor carries at least the current's noise times the resistor, and at 0.66 V of drop that is several times the resistor's own thermal noise.
+
+With csa_out driven as vdd less a fixed drop, the shaper's gain from vdd to sh_out was at most +2.1, +2.1 and +1.6 dB (tt, ss_cold, ff_hot), against the target of -10 dB. Two causes were found. From 100 kHz to 1 MHz the integrator's input device (80 um2 nmos in weak inversion) puts about 64 fF of gate-to-body capacitance from the summing node to vss, so the integrator output follows vdd by 1 + Cgb / C1 (+2.4 dB at 300 kHz). A 10 um2 input pair took the gain at 300 kHz from -0.9 to -8.4 dB at tt, but was not kept because of its flicker noise. Near 3 MHz the gain stage's output follows gain_drain through its Miller capacitor beyond the loop's bandwidth.
+
+## A supply replica at the integrator's plus input left the op-amp's own supply gain
+
+The shaper was kept vss-referenced and the supply was taken out at the charge integrator. The integrator's plus input became a replica of the summing node, with two pole-zero capacitor units from vdd, a copy of C1 and of R1 to ref (vbl), and two pole-zero output units held off for their drain capacitance. The pole-zero section was cut to two capacitor units and two output units on the csa's own reset gate (new csa port reset), with C1 a quarter of its area (w=5.8) and R1 four times as long (l=6560). The half-supply reference and the rail-split gain return went, and the gain stage returned to ref through one 990 kOhm resistor. Its feedback side was made of three input units against one, so that out rests about 0.1 V below ref without correction and corr keeps its range (corr 0.644, 0.672 and 0.627 V at tt, ss_cold and ff_hot, sh_out within 3 mV of vbl). The figures below come from scratch decks in /tmp/w_shaper2_scratch/psr and /tmp/w_shaper2_scratch/nb (ngspice .op, .ac and .noise with the benches' fixture and the baseline holder connected) and from the signoff runs named.
+
+With csa_out driven as vdd less its operating drop (0.733, 0.947 and 0.594 V), the shaper's gain from vdd to sh_out peaked at +10.2, +9.1 and +12.5 dB near 350 to 400 kHz at tt, ss_cold and ff_hot, against the target of -10 dB. The integrator output itself followed vdd at -1.3, -0.2 and -2.3 dB at 300 kHz. With the replica's capacitors moved to a quiet node and csa_out held still, so that no supply reached either input, the integrator output still moved at -1.4 dB at 300 kHz (tt). The cause is the integrator op-amp's own supply rejection. Its Miller capacitor ties the pullup gate to the output above the loop's crossover, so the output follows vdd, and the loop gain at 300 kHz was only about 1.6 (pair gm 16 uS, 0.5 pF Miller, feedback factor near 0.1 with C1 at 70 fF against the 0.32 pF gate capacitance of the input device).
+
+The Miller capacitor was then returned from integrator_drain to vdd (a 3.2 pF dominant pole), which held the pullup gate on vdd. The integrator's supply gain fell to -34 dB at 300 kHz and sh_out peaked at +3.1 dB at 2.8 MHz, which is the gain stage's own Miller path. The integrator loop was left with 16.5 deg of phase margin (`signoff sim signoff/nespeak.toml stability --corner tt`), and -2.5 and -17.3 deg with 7.2 and 16 pF, because the 2.5 pF pole capacitor behind 150 kOhm puts a second pole at low frequency that only pole splitting removes. The Miller capacitor was restored, which gave 46.7 deg for the integrator and 56.4 deg for the gain stage at tt.
+
+With the real csa and the detector cathode on vdd, the front end's gain from vdd to sh_out was +23.0, +21.2 and +25.6 dB. There csa_out moved by +5.6, +5.1 and +6.4 dB relative to vdd near 100 kHz, so the shaper saw most of the csa's own error as signal.
+
+The ENC at ff_hot grew past its budget of 375 e- with the pole-zero change alone (.noise in the bench's fixture, integrated from 100 Hz to 100 MHz and divided by the pulse gain of the same deck).
+
+| Shaper at ff_hot | ENC (e-) | csa share (e-) | shaper share (e-) |
+|---|---|---|---|
+| pole-zero change alone, half-supply reference kept | 418.1 | 333.7 | 241.7 |
+| replica, k = 1 | 459.0 | 343.5 | 295.3 |
+| replica, k = 2 | 448.8 | 345.1 | 277.7 |
+
+| Device at ff_hot (e-) | pole-zero change alone | replica, k = 1 | replica, k = 2 |
+|---|---|---|---|
+| csa input device | 254.4 | 261.7 | 263.5 |
+| csa fold sink resistor | 141.4 | 145.2 | 146.4 |
+| csa fold sink | 120.3 | 124.7 | 124.8 |
+| integrator minus input | 123.8 | 131.4 | 132.4 |
+| integrator plus input | 91.4 | 130.7 | 117.1 |
+| R1 | 111.7 | 115.1 | 113.4 |
+| R1 copy in the replica | | 115.8 | 63.5 and 63.5 |
+| csa reset output | 90.6 | 93.3 | 91.9 |
+| integrator mirror, both devices | 64.2 and 61.3 | 79.3 and 76.5 | 75.7 and 72.7 |
+| pole-zero outputs, each | 45.5 | 46.4 | 45.7 |
+
+R1 at 6 MOhm on a pole-zero capacitor of 2 Cf set the rise from 375 e-, and the replica's copy of R1 added its own noise current at the summing node's full transfer, so the replica cost 41 e- at k = 1 and 31 e- at k = 2. The budget was missed by 43 e- with the pole-zero change alone and by 74 e- with the replica at k = 2. The same deck gave 372.6 e- for the shaper of commit 2d6fe50, against 374.5 e- from the noise bench, while the noise bench gave 445.6 e- for the replica at k = 1 (`signoff sim signoff/nespeak.toml noise --corner ff_hot`), 13 e- below the deck.
+
+The input pairs also ran short of headroom. With both inputs at vbl (0.65 V) the integrator and gain-stage tails sat at 0.144 V at tt, where the integrator pair drew 0.65 uA a side instead of 1 uA, and at 0.080 and 0.090 V at ss_cold against a saturation voltage of 0.10 and 0.11 V.
+
+The replica was not kept as a fix. A supply-rejecting shaper at this node needs an integrator whose output stage does not follow vdd above its crossover (for example compensation into a cascode node of the first stage), a pair common mode above vbl, and a pole-zero ratio that keeps R1's parallel noise near its earlier level. Gain, tail, startup, power and the ss_cold and ff_hot benches were not run on this version.
