@@ -14,4 +14,4 @@ Recorded in the shaper's design failure notes, section "A supply replica at the 
 
 ## Attempt 3
 
-Not yet made. What the first two attempts and the review of the change leave for it: every capacitance on in returned to vdd (the cascode gate's filter capacitor and the wiring of in over a vdd shield), which takes csa_out's own supply gain to 0.85 to 0.94; an integrator whose output stage does not follow vdd above its crossover; references that follow vdd by the same ratio as csa_out without a current that sets a level through a resistor; and a last stage that turns the vdd-referenced pulse into one on vbl.
+Not yet made. What the first two attempts and the review of the change leave for it: every capacitance on in returned to vdd (the cascode gate's filter capacitor and the wiring of in over a vdd shield), which the reviewer's ngspice decks of the change (.ac with no injection capacitor) put at a csa_out supply gain of 0.85 to 0.94 at 5 pF; an integrator whose output stage does not follow vdd above its crossover; references that follow vdd by the same ratio as csa_out without a current that sets a level through a resistor; and a last stage that turns the vdd-referenced pulse into one on vbl.

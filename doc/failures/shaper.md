@@ -124,3 +124,9 @@ R1 at 6 MOhm on a pole-zero capacitor of 2 Cf set the rise from 375 e-, and the 
 The input pairs also ran short of headroom. With both inputs at vbl (0.65 V) the integrator and gain-stage tails sat at 0.144 V at tt, where the integrator pair drew 0.65 uA a side instead of 1 uA, and at 0.080 and 0.090 V at ss_cold against a saturation voltage of 0.10 and 0.11 V.
 
 The replica was not kept as a fix. A supply-rejecting shaper at this node needs an integrator whose output stage does not follow vdd above its crossover (for example compensation into a cascode node of the first stage), a pair common mode above vbl, and a pole-zero ratio that keeps R1's parallel noise near its earlier level. Gain, tail, startup, power and the ss_cold and ff_hot benches were not run on this version.
+
+## A follower ahead of the pole-zero network starved at ss_cold, then exposed the gain spread and the noise
+
+To take the pole-zero network off the csa's output, a source follower was put between them (the whole attempt and its figures are in the attempt record "Gain against detector capacitance", attempt 1). An nmos follower, in a p-well over deep n-well with its body on its source, starved at ss_cold: csa_out rests there at 0.67 V, too little for an nmos gate-source drop and a sink under it, and the gain at 5 pF fell to 23.2 mV/fC (`signoff sim signoff/nespeak.toml gain_detector --corner ss_cold`). The fix was a low-threshold pmos follower above csa_out, which keeps its source out of the triode region at the three corners.
+
+With the follower gain_detector was met, but two budgets were then missed. The gain spread came to 1.361 against 46 / 34, because the gain now follows the absolute value of the MIM feedback capacitor. The ENC at ff_hot rose to 411.5 e- (380.0 e- with the follower's bias filtered and a second pole), because the csa no longer filters its own series noise. No fix for either was found in this attempt, so the follower was not committed.
