@@ -56,10 +56,12 @@ def test_supply_step_counts_edges_from_the_first_step_to_the_hit(tmp_path, capsy
     assert printed(capsys)["edges"] == [edges]
 
 
-def test_supply_step_with_ready_before_the_hit_fails(tmp_path):
+def test_supply_step_with_ready_up_at_the_hit_reports_edges_and_no_hold(tmp_path, capsys):
     supply_table(tmp_path, ready_rise=8e-6)
-    with pytest.raises(MeasureError):
-        post.supply_step(tmp_path, hold_delay=2e-6)
+    post.supply_step(tmp_path, hold_delay=2e-6)
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["edges = 2"]
+    assert "the hold is not read" in captured.err
 
 
 def test_supply_step_without_disc_edges_reads_zero(tmp_path, capsys):
