@@ -1,6 +1,6 @@
 * shaper: pole-zero charge transfer, charge integrator, rc pole, gain stage with its own pole
 
-.subckt shaper vdd vss in out corr ib
+.subckt shaper vdd vss in out corr ib reset
 
 * bias
 xbias_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 0.5 uA reference unit
@@ -15,41 +15,17 @@ xhalf_bottom half_supply vss vss sky130_fd_pr__res_high_po w=0.35 l=3000
 xreference_resistor half_supply reference vss sky130_fd_pr__res_high_po w=0.35 l=3000   $ filter for the integrator reference
 xreference_cap vss reference vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pF, ref noise sees the integrator noise gain
 
-* pole-zero copy of the csa reset
-xzero_resistor vdd zero_top vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ same resistor and device as the csa reset
-xzero_sense zero_gate in zero_top vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* pole-zero capacitor, eight units equal to cf
+* pole-zero capacitor, four units equal to cf
 xzero_cap1 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xzero_cap2 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xzero_cap3 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xzero_cap4 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap5 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap6 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap7 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap8 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* pole-zero mirror diode, ten units as in the csa
-xzero_diode1 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode2 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode3 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode4 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode5 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode6 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode7 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode8 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode9 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_diode10 zero_gate zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* pole-zero output, eight units, eight times the reset current
-xzero_out1 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out2 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out3 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out4 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out5 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out6 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out7 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out8 summing zero_gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pole-zero output, four units on the csa's reset gate, four times its reset current
+xzero_out1 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out2 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out3 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_out4 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charge integrator, nmos pair with the summing node on the diode side
 xintegrator_tail integrator_tail sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ four units, 2 uA
@@ -60,8 +36,8 @@ xintegrator_mirror integrator_drain integrator_mirror vdd vdd sky130_fd_pr__pfet
 xintegrator_pullup integrator integrator_drain vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74   $ pulls v1 up hard
 xintegrator_sink integrator sink_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74   $ three units, 1.5 uA
 xintegrator_miller integrator integrator_drain sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pF
-xintegrator_cap integrator summing sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6   $ 0.28 pF, charge gain 8 cf / c1
-xintegrator_resistor integrator summing vss sky130_fd_pr__res_high_po w=0.35 l=1640   $ 1.5 MOhm, 0.38 us with c1
+xintegrator_cap integrator summing sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15   $ 0.14 pF, charge gain 4 cf / c1
+xintegrator_resistor integrator summing vss sky130_fd_pr__res_high_po w=0.35 l=3280   $ 3 MOhm, 0.38 us with c1
 
 * passive pole
 xpole_resistor integrator pole vss sky130_fd_pr__res_high_po w=0.35 l=165   $ 150 kOhm
@@ -77,8 +53,8 @@ xgain_pullup out gain_drain vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=11.
 xgain_miller out gain_drain sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ miller, 0.3 pF
 xgain_resistor out feedback vss sky130_fd_pr__res_high_po w=0.35 l=3230   $ 3 MOhm
 xgain_cap out feedback sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6   $ 0.12 pF, 0.38 us with r3
-xreturn_top vdd feedback vss sky130_fd_pr__res_high_po w=0.35 l=1806   $ gain return split between the rails, 990 kOhm at 0.59 vdd
-xreturn_bottom feedback vss vss sky130_fd_pr__res_high_po w=0.35 l=2600   $ lower half of the gain return divider
+xreturn_top vdd feedback vss sky130_fd_pr__res_high_po w=0.35 l=2426   $ gain return split between the rails, 1.33 MOhm at 0.59 vdd
+xreturn_bottom feedback vss vss sky130_fd_pr__res_high_po w=0.35 l=3492   $ lower half of the gain return divider
 
 * falling edge sink, three two-unit devices, 3 uA
 * Three devices of two fingers are used rather than one of six, because a six-finger device
