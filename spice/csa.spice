@@ -13,7 +13,7 @@ xreplica_resistor vdd replica_source vss sky130_fd_pr__res_high_po w=0.35 l=215 
 xreplica replica_out load_gate replica_source vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ 1 uA unit
 xshift_resistor replica_out sink_diode_gate vss sky130_fd_pr__res_high_po w=0.35 l=250   $ 0.23 V, room for the sink under the cascode
 xsink_diode sink_diode_gate sink_diode_gate sink_diode_source vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ one sink unit
-xsink_diode_resistor sink_diode_source vss vss sky130_fd_pr__res_high_po w=0.35 l=269   $ 250 kOhm, 32 times the fold sink resistor
+xsink_diode_resistor sink_diode_source vss vss sky130_fd_pr__res_high_po w=0.35 l=269   $ 250 kOhm, 28 times the fold sink resistor
 xsink_filter_resistor sink_diode_gate sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=5380   $ about 5 MOhm, filters the sink gate
 xsink_filter_cap vss sink_gate vss vss sky130_fd_pr__nfet_01v8 w=180 l=20 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88   $ about 30 pF, the sink gate sets the fold current
 xcascode_filter_resistor replica_out cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ about 2 MOhm, filters the cascode gate
@@ -28,8 +28,8 @@ xpcascode_cap pcascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF
 
 * input and folding branch
 xinput fold in vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2   $ 30 uA near weak inversion
-xfold_sink fold sink_gate fold_sink_source vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=4 ad=18.56 as=18.56 pd=130.32 ps=130.32   $ 32 sink units, wide for a low saturation voltage
-xfold_sink_resistor fold_sink_source vss vss sky130_fd_pr__res_high_po w=7.97 l=192   $ 7.8 kOhm, 0.25 V, sets most of the sink noise
+xfold_sink fold sink_gate fold_sink_source vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=8 ad=37.12 as=37.12 pd=260.64 ps=260.64   $ twice the unit density, for its flicker noise and a low saturation voltage
+xfold_sink_resistor fold_sink_source vss vss sky130_fd_pr__res_high_po w=7.0 l=192   $ 8.9 kOhm, 0.29 V, sets the fold current near 33 uA and most of the sink noise
 xfold_cascode out cascode_gate fold vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA at the sink unit density
 xload_resistor vdd load_source vss sky130_fd_pr__res_high_po w=0.35 l=108   $ two units of degeneration, cuts the load noise
 xload load_drain load_gate load_source vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32   $ two units, 2 uA

@@ -15,29 +15,26 @@ xhalf_bottom half_supply vss vss sky130_fd_pr__res_high_po w=0.35 l=3000
 xreference_resistor half_supply reference vss sky130_fd_pr__res_high_po w=0.35 l=3000   $ filter for the integrator reference
 xreference_cap vss reference vss vss sky130_fd_pr__nfet_01v8 w=120 l=20 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92   $ about 20 pF, ref noise sees the integrator noise gain
 
-* pole-zero capacitor, four units equal to cf
+* pole-zero capacitor, two units equal to cf
 xzero_cap1 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xzero_cap2 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap3 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xzero_cap4 in summing sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
-* pole-zero output, four units on the csa's reset gate, four times its reset current
+* pole-zero output, two units on the csa's reset gate, twice its reset current
 xzero_out1 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xzero_out2 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out3 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xzero_out4 summing reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charge integrator, nmos pair with the summing node on the diode side
-xintegrator_tail integrator_tail sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ four units, 2 uA
-xintegrator_input integrator_mirror summing integrator_tail vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32   $ 80 um2 for low flicker noise
-xintegrator_reference integrator_drain reference integrator_tail vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xintegrator_tail integrator_tail sink_gate vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48   $ six units, 3 uA for the pair's white noise
+xintegrator_input integrator_mirror summing integrator_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ 40 um2, its gate below the two pole-zero units at the summing node
+xintegrator_reference integrator_drain reference integrator_tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xintegrator_mirror_diode integrator_mirror integrator_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ long mirror, low gm against the pair
 xintegrator_mirror integrator_drain integrator_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xintegrator_pullup integrator integrator_drain vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74   $ pulls v1 up hard
-xintegrator_sink integrator sink_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74   $ three units, 1.5 uA
-xintegrator_miller integrator integrator_drain sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ miller, 0.5 pF
-xintegrator_cap integrator summing sky130_fd_pr__cap_mim_m3_1 w=8.15 l=8.15   $ 0.14 pF, charge gain 4 cf / c1
-xintegrator_resistor integrator summing vss sky130_fd_pr__res_high_po w=0.35 l=3280   $ 3 MOhm, 0.38 us with c1
+xintegrator_sink integrator sink_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32   $ four units, 2 uA, the falling edge slews on it into the miller capacitor
+xintegrator_miller integrator miller_zero sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7   $ miller, 1.5 pF, a slow integrator leaves less charge on the detector
+xintegrator_miller_resistor miller_zero integrator_drain vss sky130_fd_pr__res_high_po w=0.35 l=110   $ 100 kOhm, puts the miller zero in the left half plane
+xintegrator_cap integrator summing sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75   $ 70 fF, charge gain 2 cf / c1
+xintegrator_resistor integrator summing vss sky130_fd_pr__res_high_po w=0.35 l=6560   $ 6 MOhm, 0.38 us with c1
 
 * passive pole
 xpole_resistor integrator pole vss sky130_fd_pr__res_high_po w=0.35 l=165   $ 150 kOhm
@@ -53,8 +50,8 @@ xgain_pullup out gain_drain vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=5 ad=11.
 xgain_miller out gain_drain sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ miller, 0.3 pF
 xgain_resistor out feedback vss sky130_fd_pr__res_high_po w=0.35 l=3230   $ 3 MOhm
 xgain_cap out feedback sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6   $ 0.12 pF, 0.38 us with r3
-xreturn_top vdd feedback vss sky130_fd_pr__res_high_po w=0.35 l=2426   $ gain return split between the rails, 1.33 MOhm at 0.59 vdd
-xreturn_bottom feedback vss vss sky130_fd_pr__res_high_po w=0.35 l=3492   $ lower half of the gain return divider
+xreturn_top vdd feedback vss sky130_fd_pr__res_high_po w=0.35 l=1769   $ gain return split between the rails, 0.93 MOhm at 0.57 vdd, corr near 0.55 V at tt
+xreturn_bottom feedback vss vss sky130_fd_pr__res_high_po w=0.35 l=2307   $ lower half of the gain return divider
 
 * falling edge sink, three two-unit devices, 3 uA
 * Three devices of two fingers are used rather than one of six, because a six-finger device
