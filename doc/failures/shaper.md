@@ -130,3 +130,9 @@ The replica was not kept as a fix. A supply-rejecting shaper at this node needs 
 To take the pole-zero network off the csa's output, a source follower was put between them (the whole attempt and its figures are in the attempt record "Gain against detector capacitance", attempt 1). An nmos follower, in a p-well over deep n-well with its body on its source, starved at ss_cold: csa_out rests there at 0.67 V, too little for an nmos gate-source drop and a sink under it, and the gain at 5 pF fell to 23.2 mV/fC (`signoff sim signoff/nespeak.toml gain_detector --corner ss_cold`). The fix was a low-threshold pmos follower above csa_out, which keeps its source out of the triode region at the three corners.
 
 With the follower gain_detector was met, but two budgets were then missed. The gain spread came to 1.361 against 46 / 34, because the gain now follows the absolute value of the MIM feedback capacitor. The ENC at ff_hot rose to 411.5 e- (380.0 e- with the follower's bias filtered and a second pole), because the csa no longer filters its own series noise. No fix for either was found in this attempt, so the follower was not committed.
+
+## Four pole-zero units on the integrator's summing node still left gain_detector missed
+
+With the pole-zero outputs on the csa's reset gate, four pole-zero units, C1 halved and the csa's input branch at 30 uA (attempt 2 in the attempt record "Gain against detector capacitance"), the gain at 2 and 10 pF moved +3.20 and -5.49% at tt, +1.96 and -3.55% at ss_cold and +4.53 and -7.48% at ff_hot from that at 5 pF (`signoff sim signoff/nespeak.toml gain_detector --corner tt,ss_cold,ff_hot`, commit 8bdc903). Every other figure of that run set was inside its budget.
+
+The cause was the summing node, not the csa's own bandwidth. Above the integrator's loop bandwidth the summing node looked like a resistance of about 1 / (C1 w_t), so csa_out drove N Cf through it, the csa's mid-band loop gain was its gm times that resistance, and part of each hit's charge stayed on the detector for several hundred ns. In a scratch copy of the gain_detector deck at tt, the four capacitors returned to vss instead of the summing node took csa_out's 90% time at 2, 5 and 10 pF from 46, 230 and 444 ns to 85, 166 and 293 ns. The fix was two pole-zero units and a slower integrator (a 1.5 pF Miller capacitor with a 100 kOhm nulling resistor), with the ENC paid by a 3 uA integrator tail and a wider fold sink (attempt 3, commit 41412a3), which met the row at -2.07% or better.
