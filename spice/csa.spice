@@ -17,7 +17,7 @@ xsink_diode_resistor sink_diode_source vss vss sky130_fd_pr__res_high_po w=0.35 
 xsink_filter_resistor sink_diode_gate sink_gate vss sky130_fd_pr__res_high_po w=0.35 l=5380   $ about 5 MOhm, filters the sink gate
 xsink_filter_cap vss sink_gate vss vss sky130_fd_pr__nfet_01v8 w=180 l=20 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88   $ about 30 pF, the sink gate sets the fold current
 xcascode_filter_resistor replica_out cascode_gate vss sky130_fd_pr__res_high_po w=0.35 l=2150   $ about 2 MOhm, filters the cascode gate
-xcascode_filter_cap vss cascode_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ about 7 pF gate capacitor
+xcascode_filter_cap cascode_gate vdd cascode_gate cascode_gate sky130_fd_pr__pfet_01v8 w=40 l=20 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ accumulation capacitor to vdd, so fold follows vdd above the filter corner
 
 * pmos cascode gate
 xpcascode_sink pcascode_gate sink_gate pcascode_sink_source vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ half a sink unit, 0.5 uA
@@ -80,7 +80,7 @@ xfloor15 floor14 ib floor15 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=
 xfloor16 floor15 ib pcascode_top vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wiring
-cw_in in vss 30f
+cw_in in vdd 30f   $ drawn over a vdd shield
 cw_out out vss 20f
 
 .ends csa

@@ -65,3 +65,7 @@ The charging gate idles at the level of the 0.5 nA bleed, so a small hit left ho
 The CI run of commit 09a96fd gave held_peak from -0.19 to +20.54 mV at ff_hot (mean and 3 sigma of 20 samples), where the run of commit 9ea6b37 had given +0.5 to +18.8 mV. The nominal errors had not moved (2 fC at ff_hot read 9.40 mV high before and 9.48 mV after, `signoff sim signoff/nespeak.toml peak --corner ff_hot --samples 0` on commits 61a0dc4 and 09a96fd), and the 20 samples of commit 61a0dc4 already gave +20.52 mV. The blocks had gained devices and renamed others since 9ea6b37, which gives every sample other mismatch draws, and 20 samples estimate the sigma only to about 16%. The row had no margin at ff_hot to absorb that. Per charge, the 2 fC hit at ff_hot read 10.2 mV high on average with a sigma of 3.5 mV.
 
 The buffer's offset was 0.2 mV or less at every corner (a DC sweep of hold_buffer alone), so the systematic error is the peak loop's overshoot. Three changes were run at every corner on 20 samples (`signoff sim signoff/nespeak.toml peak stability --corner tt,ss_cold,ff_hot` on copies of 09a96fd). A sense device 1 um wider than its 12 um twin moved the pin 3.2, 2.7 and 3.6 mV down at tt, ss_cold and ff_hot, but samples whose small hits now read low became the worst, and the rows spread to -13.4..+18.8, -18.9..+13.6 and -8.7..+19.9 mV. The buffer's pair at l=2 gave -4.5..+18.8, -14.3..+18.2 and +0.4..+20.0 mV, and at w=24 l=1 -4.3..+18.6, -13.8..+18.1 and +0.6..+19.8 mV, with stability_peak down from 56.2 to 53.7 deg at ff_hot. The pair is now w=24 with the sense device at w=25, which gave -9.1..+19.1, -16.6..+16.0 and -2.4..+18.8 mV. The thinnest margin is 0.9 mV, at tt.
+
+## held_peak at ff_hot moved with the draws of the shaper's devices
+
+The supply attempt 3 (attempt record "Supply rejection") took held_peak at ff_hot from 19.06 to 22.40 mV, with the sigma of the 16 fC error up at every corner. On the two-unit front end the netlists of commit ad1259c already gave 22.23 mV at ff_hot, and the same netlists with one disconnected resistor added to the shaper (xdummy1 vss vss vss, w=0.35 l=100) gave 15.03 mV, with the 16 fC sigma down from 4.40 to 2.56 mV (`signoff sim signoff/nespeak.toml peak --corner ff_hot` on a scratch clone). The resistor carries no current and loads no node, so the figure moved only because every device after it in the netlist, peak_core and hold_buffer among them, took other mismatch draws. The same draws are taken at every corner, which is why the spread grew at all three corners at once. In the 20 samples of the supply-following front end, the error read 1.4 us after the threshold crossing was within 0.1 mV of the one read 5.4 us after the hit, for every charge and sample, so the read timing played no part and the error is the peak detector's own. As the earlier note on this row found, 20 samples estimate the sigma to about 16%, and the row has no margin at ff_hot to absorb that. With 100 samples (`signoff sim signoff/nespeak.toml peak --corner ff_hot --samples 100`) commit ad1259c gave 19.79 mV (sigma 4.56 mV) and the supply-following front end of attempt 4 21.66 mV (sigma 4.75 mV). Without mismatch (`--samples 0`) the 16 fC error at ff_hot was 6.10 mV on commit ad1259c and 6.47 mV on attempt 4, so the supply-following shaper moved the mean by about 0.4 mV through the pulse shape, and the rest of the difference was in the draws. The fix belongs to the offset and overshoot of peak_core and hold_buffer, and was not made in the supply attempts.

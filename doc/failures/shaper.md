@@ -136,3 +136,11 @@ With the follower gain_detector was met, but two budgets were then missed. The g
 With the pole-zero outputs on the csa's reset gate, four pole-zero units, C1 halved and the csa's input branch at 30 uA (attempt 2 in the attempt record "Gain against detector capacitance"), the gain at 2 and 10 pF moved +3.20 and -5.49% at tt, +1.96 and -3.55% at ss_cold and +4.53 and -7.48% at ff_hot from that at 5 pF (`signoff sim signoff/nespeak.toml gain_detector --corner tt,ss_cold,ff_hot`, commit 8bdc903). Every other figure of that run set was inside its budget.
 
 The cause was the summing node, not the csa's own bandwidth. Above the integrator's loop bandwidth the summing node looked like a resistance of about 1 / (C1 w_t), so csa_out drove N Cf through it, the csa's mid-band loop gain was its gm times that resistance, and part of each hit's charge stayed on the detector for several hundred ns. In a scratch copy of the gain_detector deck at tt, the four capacitors returned to vss instead of the summing node took csa_out's 90% time at 2, 5 and 10 pF from 46, 230 and 444 ns to 85, 166 and 293 ns. The fix was two pole-zero units and a slower integrator (a 1.5 pF Miller capacitor with a 100 kOhm nulling resistor), with the ENC paid by a 3 uA integrator tail and a wider fold sink (attempt 3, commit 41412a3), which met the row at -2.07% or better.
+
+## A small drop below vdd at the integrator clipped the pulse, and a large one needed a noisy correction
+
+For the supply-following shaper (attempt 3 in the attempt record "Supply rejection", built on the eight-unit front end), the integrator's reference was first set 0.21 V below vdd and the gain stage's return resistor went to vdd. The integrator output rises by about 29 mV/fC for a hit, so it clipped at the supply, and the gain at tt fell from 35.72 mV/fC at 1 fC to 29.07 mV/fC at 16 fC (`signoff sim signoff/nespeak.toml gain --corner tt`). With the return on vdd and a supply term of zero, sh_out rests at -(G - 1) times the drop plus R3 times the correction current, so a drop of 0.7 V needed 1.1 uA in the correction device. Through a 420 kOhm degeneration that raised the ENC at ff_hot to 461.3 e- (`signoff sim signoff/nespeak.toml noise --corner ff_hot`). The return then went to a follower of the reference chain, which left about 80 nA to the correction. In that attempt the bench's injection capacitor, returned to ground, held supply_gain near 10 dB and raised one edge in supply_step at ss_cold, and held_peak was missed at ff_hot.
+
+## R1 on vss hid the front end's own supply gain behind the injection capacitor
+
+When the supply-following shaper was carried onto the two-unit front end (attempt 4 in the attempt record "Supply rejection"), R1 (xintegrator_resistor) was first left on vss, as in attempt 3. On this front end R1 is 6.1 MOhm (l=6652) against a C1 of 69 fF, so its body capacitance is large against C1. supply_ac gave 1.97, 2.59 and 2.69 dB at tt, ss_cold and ff_hot, and supply_step raised no edge (`signoff sim signoff/nespeak.toml supply_ac supply_step --corner tt,ss_cold,ff_hot`). A copy of the supply_ac deck with the injection source returned to vdd gave 12.17, 11.64 and 12.72 dB, and the injection capacitor alone (vdd held still, 1 V ac on the injection source) 10.43, 9.05 and 11.88 dB. R1's body capacitance took a charge from the summing node, against vdd, of the opposite sign to the one the injection capacitor put on in, so the bench read the difference of two charges of nearly the same size, and without the bench's capacitor the front end had 12 dB of its own. R1 was moved over an n-well on vdd, which gave 1.30, 1.38 and 1.30 dB with the injection source on vdd and 10.75, 10.50 and 11.12 dB in the unchanged bench.
