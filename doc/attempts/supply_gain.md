@@ -124,4 +124,4 @@ Every row that was run and that commit ad1259c meets was met, and gain_detector,
 
 held_peak was missed at ff_hot, 21.50 mV against 20 mV. Commit ad1259c misses the same row with the same command (22.23 mV). The held_peak regression of attempt 3 was traced to the mismatch draws rather than to the circuit (the peak detector's failure notes, "held_peak at ff_hot moved with the draws of the shaper's devices"). With 100 samples ad1259c gave 19.79 mV and this attempt 21.66 mV, of which about 0.4 mV is a change of the nominal 16 fC error through the pulse shape. The row was not fixed in this attempt, because its fix lies in peak_core and hold_buffer.
 
-The threshold, channel, pileup, recovery, linearity, model and stability_detector benches were not run.
+The same command for threshold, channel and stability_detector met every row: ready_small_offset 2.57, 2.61 and 2.46 us (2.37, 2.41 and 2.26 us on ad1259c), the channel's large hit held at 637.9, 564.7 and 713.3 mV with held_small_after_large at 3.81, 0.65 and 5.28 mV and no idle edge, and the csa at 2 to 10 pF kept 76.3 deg or more. pileup, recovery (-5.32 mV at its worst) and droop (-0.51 mV at its worst) also met their rows. The linearity and model benches were not run.
