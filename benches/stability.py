@@ -46,8 +46,8 @@ vdet vdet 0 {vdd}
 ddet in vdet detector
 .model detector d(is=1n cjo=5p m=0 n=1 xti=0 eg=0.0001 bv=100)
 cinj in 0 50f
-xcsa vdd 0 in csa_out ib_csa csa_reset csa
-xshaper vdd 0 csa_out sh_out corr ib_shaper csa_reset shaper
+xcsa vdd 0 in csa_out ib_csa csa
+xshaper vdd 0 csa_out sh_out corr ib_shaper shaper
 xbaseline vdd 0 sh_out vbl corr_driver fast ib_baseline baseline
 vcorr corr_driver corr dc 0
 vfast fast 0 0

@@ -356,8 +356,8 @@ ddet in vdet detector
 .model detector d(is=1n cjo=5p m=0 n=1 xti=0 eg=0.0001 bv=100)
 rinj inj_source inj 50
 cinj inj in 50f
-xcsa vdd 0 in csa_out ib_csa csa_reset csa
-xshaper vdd 0 csa_out sh_out corr ib_shaper csa_reset shaper
+xcsa vdd 0 in csa_out ib_csa csa
+xshaper vdd 0 csa_out sh_out corr ib_shaper shaper
 vcorr corr 0 {corr:.9g}
 xbaseline vdd 0 sh_out vbl corr_load fast ib_baseline baseline
 vcorr_load corr_load 0 {corr:.9g}
@@ -375,10 +375,9 @@ chold hold 0 10p
 """
 
 
-def front_level(folder, header, netlist, level, guess=0.8, tries=8):
+def front_level(folder, header, netlist, level, guess=0.8, tries=4):
     """corr at which sh_out rests at level, by Newton steps on the operating point and its transfer,
-    and the slope of sh_out against corr there. A dc sweep needs gmin stepping at every point.
-    At ff_hot corr rests near 0.37 V, where the correction device bends, and takes five steps."""
+    and the slope of sh_out against corr there. A dc sweep needs gmin stepping at every point."""
     body = _FRONT_REST
     corr = guess
     for number in range(tries):
@@ -405,8 +404,8 @@ vdet vdet 0 {vdd}
 ddet in vdet detector
 .model detector d(is=1n cjo=5p m=0 n=1 xti=0 eg=0.0001 bv=100)
 cinj in 0 50f
-xcsa vdd 0 in csa_out ib_csa csa_reset csa
-xshaper vdd 0 csa_out sh_out corr ib_shaper csa_reset shaper
+xcsa vdd 0 in csa_out ib_csa csa
+xshaper vdd 0 csa_out sh_out corr ib_shaper shaper
 """
 
 

@@ -8,8 +8,8 @@
 xbias vdd vss ibias ib_csa ib_shaper ib_baseline ib_peak ib_buffer ib_disc ib_timer bias
 
 * signal path
-xcsa vdd vss in csa_out ib_csa csa_reset csa
-xshaper vdd vss csa_out sh_out corr ib_shaper csa_reset shaper
+xcsa vdd vss in csa_out ib_csa csa
+xshaper vdd vss csa_out sh_out corr ib_shaper shaper
 xbaseline vdd vss sh_out vbl corr fast ib_baseline baseline
 xpeak vdd vss sh_out hold vbl bleed_en hold_reset ib_peak ib_buffer peak
 xdisc vdd vss sh_out vth disc ib_disc discriminator

@@ -6,7 +6,7 @@ nespeak is one analog channel for counting and sizing particle hits on a silicon
 
 ## Functional description
 
-The charge amplifier is a folded cascode with a PMOS input device near 30 uA in weak inversion and a 9 um square cap_mim_m3_1 feedback capacitor. Its reset is a 2 MOhm res_high_po resistor under a PMOS that senses the output, with a ten-to-one MOS current divider that sinks the detector's leakage from the input. The shaper takes the charge through two pole-zero units, whose current sinks share the reset's mirror gate, into a charge integrator, then a passive RC pole and a gain stage with its own pole, and its output sh_out rests at the baseline reference vbl. A baseline holder compares sh_out with vbl and integrates a clipped current on 20 pF of cap_mim_m3_1, which sets the shaper's DC level through its correction input. While rst_n is low it runs in a fast mode, so that the baseline settles during the microcontroller's power-up reset.
+The charge amplifier is a folded cascode with a PMOS input device near 22 uA in weak inversion and a 9 um square cap_mim_m3_1 feedback capacitor. Its reset is a 2 MOhm res_high_po resistor under a PMOS that senses the output, with a ten-to-one MOS current divider that sinks the detector's leakage from the input. The shaper takes the charge through a pole-zero copy of that reset into a charge integrator, then a passive RC pole and a gain stage with its own pole, and its output sh_out rests at the baseline reference vbl. A baseline holder compares sh_out with vbl and integrates a clipped current on 20 pF of cap_mim_m3_1, which sets the shaper's DC level through its correction input. While rst_n is low it runs in a fast mode, so that the baseline settles during the microcontroller's power-up reset.
 
 The peak detector follows sh_out with a one-way charging device onto a 2 pF hold capacitor, so the capacitor holds the highest value that the pulse reached. A bleed current pulls the held value down while the channel is armed (7.6 mV in 20 us at ff_hot), so that leakage can only move it down and the next hit starts from the baseline. The bleed is switched off from detection until the read-out ends. A class-AB buffer drives the hold pin into 10 pF.
 
@@ -121,7 +121,7 @@ The channel follows the front end of the PDFE (Wouters et al., "PDFE: A Particle
 | PDFE | nespeak | Reason |
 |---|---|---|
 | 100 pF detector | 5 pF detector | the instrument uses a small PIN diode, so the series noise term falls with the total input capacitance (about 7 pF against 100 pF) and the input device can shrink |
-| input PMOS of W/L 10000 at 1.8 mA | weak-inversion PMOS near 30 uA | at 5 pF the noise target is met with about 2% of the current, which keeps the channel under 140 uW |
+| input PMOS of W/L 10000 at 1.8 mA | weak-inversion PMOS near 22 uA | at 5 pF the noise target is met with about 1% of the current, which keeps the channel under 140 uW |
 | 8-bit subranging ADC after the peak detector | none, the hold pin drives the microcontroller's ADC | the microcontroller samples the held peak, so the on-chip ADC, its clocking and its 20 mW are dropped |
 | 100 nF external restorer capacitor | 20 pF of cap_mim_m3_1 in a slower, clipped current-division loop | no external part, because the loop's transconductance is divided down so that 20 pF gives a crossover near 400 Hz |
 | 5 V, 0.7 um CMOS | 1.8 V SKY130 | the kit's 1.8 V devices, with the shaper's swing and the discriminator's input pair sized for 1.62 V at -40 C |
