@@ -147,3 +147,65 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - blocks the design
      - The clocked benches run the sequencer's RTL as a Verilator library (vlnggen) in d_cosim, evaluated in ngspice's own thread. The gate netlist is run as kit cells in the power bench and in Icarus in the reset test, and timed by the flow.
      - rows ``function``, ``ready_small``, ``ready_large``, ``clear``, ``idle_edges``, ``pileup_double``, ``logic_bench``, ``logic_reset_gates``, ``power_armed``
+
+Review of the front-end change for the application
+--------------------------------------------------
+
+The change planned for gain against detector capacitance and for supply rejection was put before one reviewer who had the specification, the plan, the earlier reviews, the change and the netlists of commit 4065442, and no part in the design. The change as reviewed: the csa exports its reset gate and the shaper's pole-zero outputs sit on it (the shaper's own copy of the reset goes); four pole-zero units instead of eight, with C1 halved and R1 doubled; the csa's input branch raised from 22 to about 30 uA; every capacitance on in returned to vdd; the integrator's reference made vdd less a fixed drop; the passive pole made a 4 to 1 divider with its capacitor split 4 to 1 between vdd and vss; and the gain stage given a gain of 5 with its return to vdd alone. The reviewer ran ``signoff sim`` and decks of its own on copies (stated per finding) and worked the rest by hand from the kit's model values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the integrator resting 0.15 to 0.2 V below vdd, a 16 fC hit (0.28 V at the integrator at tt, 0.31 V at ff_hot) clips from about 5 fC. Moved up to vdd less 0.2 V, the integrator pair's tail sits 0.42 V above its mirror diode's drain at ss_cold, and the gain stage's pair (pole at 0.8 of the integrator) leaves saturation at ss_cold and at the 16 fC peak at ff_hot (hand analysis from the operating points of commit 4065442).
+     - blocks the design
+     - The integrator's reference became a level chain 0.58 to 0.74 V below vdd (a resistor drop and an nmos diode, filtered to vdd), so the integrator rests 0.56 to 0.71 V under vdd, room for the 0.46 V of a 16 fC hit; the integrator and gain-stage pairs took their bodies on their tails. Supply attempts 3 and 4, not kept (held_peak, see R6).
+     - gain and tail rows at three corners in supply attempt 4 (16 fC within 1.12% of 1 fC, tail at most 0.48%), attempt record "Supply rejection"
+   * - R2
+     - With the gain stage's return on vdd alone, its DC level needs R3 I_corr = 0.65 V + 4 V_drop, so the correction sink carries 0.48 uA at V_drop = 0.2 V instead of the 56 nA measured today. Its white noise reaches sh_out through R3 at 85 to 140 e- at ff_hot (26 e- today), and the gain from corr to sh_out rises 9 to 25 times, which moves the baseline holder's crossover from 400 Hz to 4 to 10 kHz and the baseline's displacement by a large hit by the same factor (hand analysis).
+     - misses the ENC budget, risks stability_baseline and small hits after large ones
+     - The gain stage's return goes to an nmos follower of the reference chain instead of vdd, which leaves about 80 nA to the correction. A return on vdd with a 0.7 V drop needed 1.1 uA and gave 461.3 e- at ff_hot. Supply attempts 3 and 4, not kept.
+     - enc row at three corners in supply attempt 4 (314.4, 311.7 and 347.4 e-); stability_baseline 79.0 to 81.5 deg
+   * - R3
+     - With C3 (0.12 pF) across R3 and nothing across the return resistor, the gain stage cancels the supply only at DC: the supply coefficient at sh_out is 0.8 j omega tau3 / (1 + j omega tau3), -6.8 dB at 300 kHz and -1.9 dB from 3 to 10 MHz (hand analysis).
+     - uses most of the 0 dB budget
+     - Not removed on its own. With the injection source on vdd the front end of supply attempt 4 peaks at 1.33 to 1.40 dB near 3 MHz, which its record gives to the gain stage's Miller path and a 2% lag of csa_out.
+     - ``nespeak:spec:supply_gain`` in ``signoff/pending``; block gains in doc/supply.md
+   * - R4
+     - With the cascode gate's filter capacitor, in's wiring and the injection capacitor returned to vdd, csa_out followed vdd by 1.26, 1.13 and 1.17 at 30 kHz (tt, ss_cold, ff_hot), and by 1.012, 1.05 and 0.965 at 300 kHz. Below the filter's 2 MOhm and 7 pF corner the cascode gate is still referenced to vss, and the fold node follows the cascode gate by gm / (gm + gmbs) = 0.84. With the shaper's present transfer that leaves -3.2, -1.85 and -2.8 dB at sh_out from the csa alone (reviewer's .ac decks at the three corners).
+     - leaves 2 to 3 dB for every other residual
+     - The cascode gate's filter capacitor became a pmos accumulation capacitor to vdd and in's wiring returns to vdd; csa_out then followed vdd within 0.98, 2.46 and 1.06 dB, the 2.46 dB at 1 kHz at ss_cold, where the pmos cascode bias starves. The isolated p-well for the cascode was not tried. Supply attempts 3 and 4, not kept.
+     - csa_out rows of doc/supply.md; ``nespeak:spec:supply_gain``
+   * - R5
+     - The integrator's input pair puts 72 to 74 fF from gate to body on the summing node. Referred to the input that is C / N per volt of supply: with four pole-zero units it equals a csa error of 0.11, +2.4 dB at sh_out by itself (model capacitances at the three corners).
+     - misses supply_gain
+     - The integrator's pair has its body on its tail, which takes its gate-to-body capacitance off the summing node. Supply attempts 3 and 4, not kept.
+     - doc/supply.md (integrator in the front end)
+   * - R6
+     - Four pole-zero units, C1 w=8.11, R1 l=3280, a 40 um2 pair and 32 fold-sink units, with the csa's capacitors returned to vdd, gave +2.93 / -5.06 % (tt), +1.65 / -3.07 % (ss_cold) and +4.46 / -7.24 % (ff_hot) at 2 and 10 pF; csa_out's 90 % rise at 5 pF went from 555 to 266 ns at tt (``signoff sim`` gain_detector on a copy).
+     - misses gain_detector
+     - Confirmed by gain attempt 2 (four units, 30 uA: +4.53 and -7.48% at ff_hot). The cause was the integrator's summing node, which above the integrator's loop bandwidth looks like 1 / (C1 w_t), so part of a hit's charge waits on the detector. Gain attempt 3 cut the network to two units and slowed the integrator (1.5 pF Miller with a 100 kOhm nulling resistor), which met the row at every corner (+1.04 and -2.07% at ff_hot at worst) with ENC 310.5 to 348.0 e- and 112.9 uW. It was not kept, because held_peak then read 22.23 mV at ff_hot against 20 (20 samples), a row with no margin for the mismatch draws that any added device moves (A4).
+     - ``nespeak:spec:gain_detector`` in ``signoff/pending``; attempt record "Gain against detector capacitance"
+   * - R7
+     - The same build gave 37.65 to 38.01 mV/fC at ss_cold and 50.26 to 50.40 at ff_hot, a ratio of 1.339 against 46 / 34 = 1.353, so the recentring must land within 0.5 %. The gain goes as N / C1, so C1, not Cf, is the absolute element: at w=8.11 it is 136.5, 155.7 and 118.7 fF (spread 1.312, against 1.306 for Cf and 1.294 for the present 11.6 um C1). A faster csa moves the spread towards the follower attempt's 1.361 (``signoff sim`` gain on a copy at ss_cold and ff_hot; MIM values from the model).
+     - will miss gain
+     - The gain stayed inside the window with room: 34.62 to 45.06 mV/fC (spread 1.302) in gain attempt 3 and 35.35 to 44.50 (1.259) in supply attempt 4, with C1 a 5.7 um square. C1 was not rebuilt from large units.
+     - gain row at three corners in both attempts, not kept
+   * - R8
+     - The 109 uW of the raised input branch leaves out the pole divider (1.7 uA), the reference's resistor and current (0.5 uA) and the return and correction currents (0.7 uA), about 114 uW against the 115 uW budget (hand count).
+     - costs margin
+     - Counted with every part built: supply attempt 4 drew 114.69 uW at tt, after its follower and integrator sink were halved (121.38 uW before).
+     - power row of supply attempt 4, not kept
+   * - R9
+     - With the summing node at vdd less 0.2 V, the pole-zero outputs' drains sit 0.85, 0.69 and 0.55 V above the csa reset's drain at tt, ss_cold and ff_hot, against 0.24 V today, which gave a 2.3 % ratio error. Hand estimate: a tail of about 0.7 % at ss_cold, against 0.21 % with the change's first half alone (``signoff sim`` gain on a copy).
+     - costs margin on tail
+     - Not cascoded. With the summing node 0.58 to 0.74 V under vdd the tail was 0.11, 0.48 and 0.10% at tt, ss_cold and ff_hot in supply attempt 4.
+     - tail row at three corners in supply attempt 4, not kept
+
+Checked and held up: the ENC after the first half of the change (four units, 30 uA input branch), 302.8 e- at tt and 348.2 e- at ff_hot against 324 and 374.5 on commit 4065442 (``signoff sim`` noise on a copy); the noise of the shared reset gate, which cancels between in and the summing node at the shaper's frequencies (hand analysis); the tail after the first half, 0.21 % at ss_cold and -0.11 % at ff_hot; the csa's phase margin with less load, at least 75.6, 73.5 and 77.5 deg over 2, 5 and 10 pF at tt, ss_cold and ff_hot (``signoff sim`` stability_detector on a copy); the cascode gate's filter capacitor as a pmos gate to vdd, which follows vdd within 0.1 to 0.3 dB at 300 kHz; the other capacitances on in (the reset output's Cgd, the floor chain, the start-up device, the input device's Cgs and Cgb), each well under 1 fF to vss or returned to vdd. The front end as landed is still that of commit 4065442: every fix above was built in the attempts named, none was kept, and the rows stand in ``signoff/pending``. The reviewer did not run a netlist of the change's second half, the crossing corners, mismatch, start-up, the channel or supply-step benches, or power.

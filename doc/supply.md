@@ -1,5 +1,7 @@
 # Supply gain of each block
 
+These are the block gains of the supply attempts 3 and 4 (attempt record "Supply rejection"), which were not kept: the landed front end is that of commit 4065442, whose gain from vdd to sh_out is 25.5 to 26.5 dB. The design described here is the one to land once held_peak has margin at ff_hot.
+
 The detector's cathode is on vdd and the csa's input pmos has its source on vdd, so the csa input follows vdd. Every block up to the gain stage is built to follow vdd by a fixed ratio, and the gain stage cancels it.
 
 | Block | Node | Intended gain from vdd |

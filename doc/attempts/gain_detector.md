@@ -69,7 +69,7 @@ The rise of csa_out at 5 and 10 pF was not that of a single pole. In a scratch c
 
 The next attempt needed a smaller N Cf on csa_out, or a summing node that stays high-ohmic for longer, at a cost in ENC that the 375 e- budget could take.
 
-## Attempt 3: two pole-zero units and a slow integrator, all targets met
+## Attempt 3: two pole-zero units and a slow integrator, its targets met, not kept
 
 ### Design
 
@@ -128,3 +128,7 @@ Three problems then showed in the signoff runs and were fixed in turn.
 - The integrator loop fell to 41.2, 47.8 and 34.5 deg (stability bench). In scratch copies of its loop deck a 1 pF Miller capacitor gave 48.5, 55.1 and 41.4 deg, a 2 pF one 35.3, 41.6 and 29.2 deg, and a series resistor of 40 kOhm 51.3, 60.1 and 43.0 deg and of 100 kOhm 67.3, 79.8 and 56.0 deg. The 100 kOhm resistor also lowered the gain by about 16% against a scratch copy of the gain deck without it (33.08 to 33.31, 29.26 to 29.55 and 37.25 to 37.63 mV/fC, gain bench) and moved gain_detector to -1.51, -0.99 and -2.22% at 10 pF, and the return divider was shortened to bring the gain back.
 
 The slower integrator and the nulling resistor change the pulse shape, which the model bench fits, and that bench was not run. The pending list was not changed.
+
+### Not kept
+
+held_peak, a locked row that this attempt did not run, missed at ff_hot on its netlists: 22.23 mV against 20 mV, 3 sigma of 20 samples (`signoff sim signoff/nespeak.toml peak --corner ff_hot` on commit 9a429ce, which adds only the model's fit decks to commit ad1259c), where commit 4065442 gave 19.06 mV. The supply attempt 4 traced the change to the mismatch draws of peak_core and hold_buffer, which move when devices are added ahead of them in the netlist, and found about 0.4 mV of it in the nominal 16 fC error (the peak detector's failure notes, "held_peak at ff_hot moved with the draws of the shaper's devices"). The row has no margin at ff_hot for that, so the front end was returned to the netlists of commit 4065442 (commit 86326c8), and gain_detector stays missed on the landed channel with the figures of the introduction. This attempt met the row at every corner and is the design to land once held_peak has margin (design review A4). The model's fit decks needed the csa's new reset port and two more steps of their corr search at ff_hot (commit 9a429ce), with which model_agreement, baseline_shift and linearity were met at the three corners (0.31 to 0.41, 4.24 to 5.78 mV and 0.034 to 0.076% FS, `signoff sim signoff/nespeak.toml model linearity rate --corner tt,ss_cold,ff_hot` on commit 9a429ce); recovery and pileup were met there at the three corners, and held_peak at tt and ss_cold (within 19.88 mV, `signoff sim signoff/nespeak.toml peak --corner tt,ss_cold`).

@@ -1,6 +1,6 @@
 # Supply rejection
 
-The rows supply_gain (the largest gain from vdd to sh_out from 1 kHz to 10 MHz, at most 0 dB), supply_edges (disc edges after 10 mV steps on vdd while armed, at most 0) and supply_hold (the hold pin's change 2 us after a step while 8 fC is held, within 1 mV) were missed before attempt 4. On the eight-unit front end (commit 4065442) supply_ac gave 25.87, 25.48 and 26.45 dB at tt, ss_cold and ff_hot; supply_step raised one edge at every corner, and the same false ready left supply_hold without a value. supply_baseline was met (1.07, 0.44 and 0.89 mV). On the two-unit front end of commit ad1259c the same benches gave 27.04, 26.29 and 28.15 dB, one edge at every corner, no supply_hold value, and 1.53, 0.52 and 1.94 mV. Each from `signoff sim signoff/nespeak.toml BENCH --corner tt,ss_cold,ff_hot`.
+The rows supply_gain (the largest gain from vdd to sh_out from 1 kHz to 10 MHz, at most 0 dB), supply_edges (disc edges after 10 mV steps on vdd while armed, at most 0) and supply_hold (the hold pin's change 2 us after a step while 8 fC is held, within 1 mV) are missed on the front end as landed, whose netlists are those of commit 4065442 (commit 86326c8 returned them there after attempts 3 and 4, which were not kept). On that eight-unit front end supply_ac gave 25.87, 25.48 and 26.45 dB at tt, ss_cold and ff_hot; supply_step raised one edge at every corner, and the same false ready left supply_hold without a value. supply_baseline was met (1.07, 0.44 and 0.89 mV). On the two-unit front end of commit ad1259c the same benches gave 27.04, 26.29 and 28.15 dB, one edge at every corner, no supply_hold value, and 1.53, 0.52 and 1.94 mV. Each from `signoff sim signoff/nespeak.toml BENCH --corner tt,ss_cold,ff_hot`.
 
 The cause is in the design review, section "Review of the application stage": in follows vdd through the input pmos, so csa_out follows vdd by 1 + Cx / Cf (Cx being every capacitance on in that returns to a node that does not follow vdd), and the shaper, referenced to vss, reads that as signal.
 
@@ -72,7 +72,7 @@ Attempt 3 was carried onto the two-unit pole-zero front end of commit ad1259c (b
 
 ### Design
 
-| Device | Main (ad1259c) | Attempt 4 | Reason |
+| Device | Two-unit front end (ad1259c) | Attempt 4 | Reason |
 |---|---|---|---|
 | csa xcascode_filter_cap | nmos gate capacitor to vss | pmos accumulation capacitor to vdd | as attempt 3 |
 | csa cw_in | 30 fF to vss | 30 fF to vdd | as attempt 3 |
@@ -125,3 +125,7 @@ Every row that was run and that commit ad1259c meets was met, and gain_detector,
 held_peak was missed at ff_hot, 21.50 mV against 20 mV. Commit ad1259c misses the same row with the same command (22.23 mV). The held_peak regression of attempt 3 was traced to the mismatch draws rather than to the circuit (the peak detector's failure notes, "held_peak at ff_hot moved with the draws of the shaper's devices"). With 100 samples ad1259c gave 19.79 mV and this attempt 21.66 mV, of which about 0.4 mV is a change of the nominal 16 fC error through the pulse shape. The row was not fixed in this attempt, because its fix lies in peak_core and hold_buffer.
 
 The same command for threshold, channel and stability_detector met every row: ready_small_offset 2.57, 2.61 and 2.46 us (2.37, 2.41 and 2.26 us on ad1259c), the channel's large hit held at 637.9, 564.7 and 713.3 mV with held_small_after_large at 3.81, 0.65 and 5.28 mV and no idle edge, and the csa at 2 to 10 pF kept 76.3 deg or more. pileup, recovery (-5.32 mV at its worst) and droop (-0.51 mV at its worst) also met their rows. The linearity and model benches were not run.
+
+### Not kept
+
+The attempt was merged and then taken out again (commit 86326c8), with the two-unit front end under it, because held_peak missed at ff_hot on both, and every locked row must stay met. The front end as landed is that of commit 4065442, on which held_peak read 19.06 mV at ff_hot with the same command. The supply rows therefore stay missed on the landed channel with the figures of the introduction, and this attempt's figures are the best reached. What remains is, first, margin on held_peak at ff_hot (the offset and overshoot of peak_core and hold_buffer, design review A4), so that the two-unit front end and this shaper can land, and then the front end's own 1.3 to 1.4 dB, which is the gain stage's Miller path near 3 MHz and a 2% lag of csa_out. The bench's injection capacitor returns to a source on ground, a supply path that a detector in use does not have; with it the rows cannot be met by the front end alone, and the bench is left as it is.
