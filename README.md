@@ -82,6 +82,17 @@ Every figure below comes from one run of `.ci/run` (which calls `make check`, an
 | logic_reset_values (errors), logic_reset_gates (outputs), project rows | 0, 0 | 0, 0 |  |  | RTL and gate netlist in Icarus |
 | core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.075 | -0.063 | -0.097 | extracted core |
 
+The rows of the channel in its application were added after that run. Their figures come from the CI run of commit c3af108, whose netlists are those of commit 9f56f28, in a fresh clone with an empty HOME (395 s of wall time, 42 minutes 32 s of user time on 8 cores). `signoff/nespeak.toml` ended `SIGNOFF OPEN`, open only on the four rows marked unmet below, which stand in `signoff/pending` with their recorded attempts, and `signoff/peak_core.toml` ended `SIGNOFF PASS`. The rows of the table above that were compared with that run's values.csv (all but the flow, logic, pileup, buffer slew, start-up offset and core_droop rows) gave the same figures to the table's rounding.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| gain_detector, 2 and 10 pF against 5 pF (%), project row | -3 to 3 | +8.38, -11.78 | +4.98, -8.01 | +11.90, -15.27 | extracted core, unmet |
+| stability_csa_detector, 2, 5 and 10 pF (deg), project row | at least 45 | 99.3, 122.7, 86.3 | 104.9, 114.1, 83.4 | 95.4, 117.0, 88.7 | schematic |
+| supply_gain, vdd to sh_out, 1 kHz to 10 MHz (dB), project row | at most 0 | 25.87 | 25.48 | 26.45 | extracted core, unmet |
+| supply_edges, 10 mV steps while armed (edges), project row | at most 0 | 1 | 1 | 1 | extracted core, unmet |
+| supply_hold, 10 mV steps while held (mV), project row | -1 to 1 | no value | no value | no value | extracted core, unmet: the false ready comes first |
+| supply_baseline, 1 ms after a 10 mV step (mV), project row | -2 to 2 | 1.07 | 0.44 | 0.89 | extracted core |
+
 The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 23,158 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 500 s of wall time and 54 minutes 32 s of user time on 8 cores. The CI run of commit 2750959, which changed only the documents, the plot script and where the extraction takes the peak bench's timing, gave the same figures in every row (values.csv compared) in 451 s of wall time and 49 minutes 38 s of user time. The benches' own runs (from their run folders) took about 52 CPU-minutes, of which the peak bench took 13.1 (60 runs), recovery 10.2 (18 runs), trigger 7.7 (60 runs), the model bench 2.9, linearity 2.8, power 2.5, the flow 2.1, rate 2.1 and channel 1.9, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
 
 ## Layout
