@@ -131,14 +131,14 @@ The channel follows the front end of the PDFE (Wouters et al., "PDFE: A Particle
 
 ## Detector capacitance and supply
 
-The detector's cathode must go to vdd: the input PMOS's source is on vdd, so in follows vdd, and a detector returned to vdd carries no charge when the supply moves. The figures below come from the CI run of commit c3af108 (benches gain_detector and supply_ac, peak_core extracted), for a 4 fC hit.
+The detector's cathode must go to vdd: the input PMOS's source is on vdd, so in follows vdd, and a detector returned to vdd carries no charge when the supply moves. The figures below come from the CI run of commit c3af108 (benches gain_detector and supply_ac, peak_core extracted), for a 4 fC hit. The ENC at 5 pF is that run's noise bench at tt; at 2, 10 and 20 pF it comes from copies of that bench's deck with only the detector's capacitance changed, run with ngspice and measured by `python3 -m measure noise` (not in CI, and not run at ss_cold or ff_hot).
 
-| Detector | Gain, tt / ss_cold / ff_hot (mV/fC) | csa_out to 90% of its step, tt / ss_cold / ff_hot (ns) |
-|---|---|---|
-| 2 pF | 42.28 / 37.01 / 48.67 | 352 / 261 / 407 |
-| 5 pF | 39.01 / 35.26 / 43.50 | 555 / 435 / 611 |
-| 10 pF | 34.42 / 32.43 / 36.85 | 799 / 655 / 843 |
-| 20 pF | 27.90 / 27.81 / 28.39 | 1191 / 1006 / 1234 |
+| Detector | Gain, tt / ss_cold / ff_hot (mV/fC) | csa_out to 90% of its step, tt / ss_cold / ff_hot (ns) | ENC at tt (e- rms) |
+|---|---|---|---|
+| 2 pF | 42.28 / 37.01 / 48.67 | 352 / 261 / 407 | 237.7 |
+| 5 pF | 39.01 / 35.26 / 43.50 | 555 / 435 / 611 | 323.6 |
+| 10 pF | 34.42 / 32.43 / 36.85 | 799 / 655 / 843 | 485.4 |
+| 20 pF | 27.90 / 27.81 / 28.39 | 1191 / 1006 / 1234 | 808.6 |
 
 The gain is specified at 5 pF. It falls with the detector's capacitance because the pole-zero network's 1.34 pF loads the charge amplifier's output, so the rise is slow and the shaper loses part of it. The gain from vdd to sh_out reaches 25.9, 25.5 and 26.5 dB between 1 kHz and 10 MHz at tt, ss_cold and ff_hot, and a 10 mV step on vdd raises a false hit (bench supply_step). At 26 dB, 1 mV of supply in the shaper's band is 20 mV at sh_out, the threshold's height, so the supply must stay well under 1 mV there. One millisecond after a 10 mV step the baseline is back within 1.1 mV. Both limits stand open in the attempt records "Gain against detector capacitance" and "Supply rejection".
 
