@@ -122,6 +122,20 @@ def held_peak(run, out):
     fig.savefig(Path(out) / "held_peak.png")
 
 
+def supply(run, out):
+    fig, axes = figure()
+    for corner in CORNERS:
+        data = table(run, "supply_ac", "supply_ac.txt", corner)
+        axes.semilogx(data["frequency"], column(data, "vdb(sh_out)"), label=corner)
+    axes.axhline(0, color="#cc3311", linewidth=1, label="limit, 0 dB")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain from vdd to sh_out (dB)")
+    axes.set_title("Supply gain, detector cathode on vdd (supply_ac bench)", fontsize=10)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(Path(out) / "supply.png")
+
+
 def readout(run, out):
     data = table(run, "channel", "channel.txt")
     time = data["time"] * 1e6
@@ -149,7 +163,7 @@ def main(arguments):
         raise SystemExit("usage: python3 doc/plots.py RUN OUT")
     run, out = arguments
     Path(out).mkdir(parents=True, exist_ok=True)
-    for draw in (pulses, enc, held_peak, readout):
+    for draw in (pulses, enc, held_peak, readout, supply):
         draw(run, out)
 
 

@@ -108,6 +108,10 @@ Each figure is the worst of the run at that corner, from the CI run on commit 9f
 
 ![ENC at each corner](enc.png)
 
+![Gain from vdd to sh_out, detector cathode on vdd](supply.png)
+
+The supply curve was drawn by `doc/plots.py` from the run folder of the CI run of commit c3af108.
+
 ## Layout
 
 ![peak_core layout](peak_core.png)
