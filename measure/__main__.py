@@ -227,7 +227,7 @@ def supply_step(folder, hold_delay, minimum=1e-3):
     # hold pin after each step made after the hit with the hit's own ready up
     # A ready already up at the hit was raised by the supply, not by the hit: the hold is then not
     # read, and its figure is left out so that the row reports no value, while edges stands.
-    if ready[np.searchsorted(time, hit)] > half[np.searchsorted(time, hit)]:
+    if waveform.value_at(time, ready, hit) > waveform.value_at(time, half, hit):
         print(f"measure supply_step: ready is up at the hit ({hit:.4g} s), so the hold is not read", file=sys.stderr)
         return
     ready_time = waveform.first_crossing(time, ready, half, start=hit)

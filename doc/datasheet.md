@@ -110,7 +110,7 @@ Each figure is the worst of the run at that corner, from the CI run on commit 9f
 
 ![Gain from vdd to sh_out, detector cathode on vdd](supply.png)
 
-The supply curve was drawn by `doc/plots.py` from the run folder of the CI run of commit c3af108.
+The supply curve was drawn by `doc/plots.py` from the run folder of the CI run of commit c3af108 (supply_ac bench, peak_core extracted, the other blocks from their schematics).
 
 ## Layout
 
