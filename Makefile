@@ -4,7 +4,7 @@ CELLS   := $(LIBRARY)/spice/sky130_fd_sc_hd.spice
 MODELS  := $(LIBRARY)/verilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout model test signoff check typical crossings flow plots clean
+.PHONY: all sequencer layout model test signoff check typical crossings mismatch flow plots clean
 
 all: sequencer layout model
 
@@ -70,6 +70,13 @@ crossings: all
 	        > build/crossings/$$bench.log 2>&1 || status=1; \
 	    cat build/crossings/$$bench.log; \
 	done; exit $$status
+
+# held_peak on 200 mismatch samples at ff_hot, outside CI
+JOBS ?= 2
+
+mismatch: all
+	@mkdir -p build/mismatch
+	signoff sim benches/mismatch.toml peak --corner ff_hot -j $(JOBS) --out build/mismatch/peak
 
 # the sequencer through the kit's OpenROAD flow, in build/flow
 flow:

@@ -121,6 +121,12 @@ Each block's shortest bench at the crossings of supply, temperature and passives
 
     make crossings
 
+held_peak at ff_hot on 200 fixed-seed mismatch samples (the row held_peak_200 of `benches/mismatch.toml`, which includes `signoff/nespeak.toml`), outside CI because it takes about 45 CPU-minutes (`JOBS=` sets the parallel runs, 2 by default):
+
+    make mismatch
+
+Its run on the netlists of commit 85461cd missed the row: 20.39 mV (mean 7.61 mV, sigma 4.26 mV, limit 20 mV), where the first 20 of the same samples give the 18.83 mV of held_peak.
+
 The datasheet's curves, from the run folder that `make check` leaves (`RUN=` names another folder):
 
     make plots
