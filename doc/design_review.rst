@@ -147,6 +147,11 @@ The landed channel was read as netlists and run from a clean clone. Each finding
      - blocks the design
      - The clocked benches run the sequencer's RTL as a Verilator library (vlnggen) in d_cosim, evaluated in ngspice's own thread. The gate netlist is run as kit cells in the power bench and in Icarus in the reset test, and timed by the flow.
      - rows ``function``, ``ready_small``, ``ready_large``, ``clear``, ``idle_edges``, ``pileup_double``, ``logic_bench``, ``logic_reset_gates``, ``power_armed``
+   * - C8
+     - held_peak at ff_hot on 200 samples read 20.39 mV.
+     - misses a row
+     - Gate capacitance sized with its extracted wiring, the peak_core ota's current doubled, longer mirrors, and hold_buffer's sources and mirror stacked.
+     - rows ``held_peak`` and ``held_peak_200`` (``make mismatch``)
 
 Review of the front-end change for the application
 --------------------------------------------------

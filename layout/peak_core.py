@@ -27,7 +27,8 @@ HEAD = 2080       # res_high_po contact head
 # ("dummy", NAME) for a dummy of that unit's size with every terminal on the rail, and "ring" around
 # the devices of the hold node
 NMOS_ROW = [
-    "xtail/0", "xtail/1", "xtail/2", "xbias_sink", "xtail/3", "xtail/4", "xtail/5", "xcascode_diode",
+    "xtail/0", "xtail/1", "xtail/2", "xtail/3", "xtail/4", "xtail/5", "xbias_sink",
+    "xtail/6", "xtail/7", "xtail/8", "xtail/9", "xtail/10", "xtail/11", "xcascode_diode",
     ("dummy", "xmirror_diode1"), "xmirror_diode1", "xmirror_out1", "xmirror_out2", "xmirror_diode2", ("dummy", "xmirror_diode1"),
     "xmirror_cascode_hold1", "xmirror_cascode_out1", "xmirror_cascode_out2", "xmirror_cascode_hold2",
     "xload_tail", "xload_ref", "xload_gate",
@@ -39,7 +40,8 @@ NMOS_ROW = [
 ]
 PMOS_ROW = [
     "xbias_top", "xbias_diode",
-    ("dummy", "xsource_hold1"), "xsource_hold1", "xsource_in1", "xsource_in2", "xsource_hold2", ("dummy", "xsource_hold1"),
+    ("dummy", "xsource_hold1"), "xsource_hold1", "xsource_in1", "xsource_in2", "xsource_hold2",
+    "xsource_in3", "xsource_hold3", "xsource_hold4", "xsource_in4", ("dummy", "xsource_hold1"),
     "xcascode_hold1", "xcascode_in1", "xcascode_in2", "xcascode_hold2",
     "xload_diode", "xload_mirror", "xreplica",
     "ring", "xcharge", "ring",

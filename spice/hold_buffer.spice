@@ -3,37 +3,64 @@
 .subckt hold_buffer vdd vss in out ib
 
 * bias
-xbias_top ib_top ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ source unit, l=8 for offset
-xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cascode diode terminating the 0.5 uA bias
-xbias_copy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA for the nmos bias, l=20 bins fail the ss model check
-xbias_sink nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ weak inversion reference for the tail
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ 6x the sink, about 0.75 uA, below the 1 uA of the sources at every corner
+* source unit, three l=15 in series for offset; w=11.25 holds W/L at 0.25, so ib stays near 0.25 V at ss_cold
+xbias_source_top bias_source_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xbias_source_middle bias_source_low ib bias_source_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xbias_source_bottom ib_top ib bias_source_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xbias_diode ib ib ib_top vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode diode terminating the 0.5 uA bias
+* tail reference, one source unit so that the tail follows the sources at every corner
+xbias_copy_top copy_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xbias_copy_middle copy_low ib copy_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xbias_copy_bottom nbias ib copy_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+* The tail and its sink are short wide fingers over long narrow ones. The tail node sits only
+* 0.09 V above vss at ss_cold with the pin idle, where a single l=2 tail carries 15% less than
+* at 1.35 V. The stack holds that to 7%, so the tail can run close to the sources.
+xbias_sink_top nbias nbias sink_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xbias_sink_bottom sink_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xtail_top tail nbias tail_mid vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06   $ seven fingers against four, 0.83 to 0.89 of the sources
+xtail_bottom tail_mid nbias vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 nf=7 ad=2.03 as=2.03 pd=18.06 ps=18.06
 
 * folded-cascode ota
-xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58   $ one um wider than its twin, so the pin sits about 1.5 mV under hold_int against the peak loop's overshoot
-xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ 24 um2 for offset, larger still loads hold_int and slows the peak_core loop
-* folded sources, two units of the bias top a side
-xsource_sense1 fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_sense2 fold_sense ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_in1 fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_in2 fold_in ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair_sense fold_sense sense tail vss sky130_fd_pr__nfet_01v8 w=29.1 l=1 ad=8.439 as=8.439 pd=58.78 ps=58.78   $ 4% wider than its twin, so the pin sits about 1.5 mV under hold_int against the peak loop's overshoot
+xpair_in fold_in in tail vss sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58   $ 28 um2 for offset, each further um2 on hold_int costs about 0.25 deg of stability_peak
+* folded sources, two three-unit stacks a side
+xsource_sense1_top source_sense_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_sense1_middle source_sense_low ib source_sense_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_sense1_bottom fold_sense ib source_sense_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_sense2_top source_sense_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_sense2_middle source_sense_low ib source_sense_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_sense2_bottom fold_sense ib source_sense_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in1_top source_in_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in1_middle source_in_low ib source_in_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in1_bottom fold_in ib source_in_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in2_top source_in_high ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in2_middle source_in_low ib source_in_high vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
+xsource_in2_bottom fold_in ib source_in_low vdd sky130_fd_pr__pfet_01v8 w=11.25 l=15 ad=3.2625 as=3.2625 pd=23.08 ps=23.08
 * cascodes, two copies of the bias diode a side
-xcascode_sense1 mirror ib fold_sense vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_sense2 mirror ib fold_sense vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_in1 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_in2 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* wide-swing mirror, two l=4 units a side for offset
-xmirror_cascode_sense1 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_cascode_sense2 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_cascode_out1 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_cascode_out2 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmirror_diode1 mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_diode2 mirror_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out1 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_out2 out_low mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_sense1 mirror ib fold_sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short, so little gate area hangs on the fold nodes
+xcascode_sense2 mirror ib fold_sense vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_in1 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_in2 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide-swing mirror, two l=30 stacks a side
+* The stacks put the mirror pole well below the loop crossover, so at crossover the loop runs on
+* the in side of the pair alone and the mirror only sets the balance. Longer or wider stacks
+* leave a slow tail in the read of large hits, shorter ones take the margin at ff_hot.
+xmirror_cascode_sense1 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, to keep the mirror and gate nodes light
+xmirror_cascode_sense2 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_cascode_out1 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_cascode_out2 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_diode1_top mirror_low mirror mirror_diode_mid vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_diode1_bottom mirror_diode_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_diode2_top mirror_low mirror mirror_diode_mid vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_diode2_bottom mirror_diode_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_out1_top out_low mirror mirror_out_mid vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_out1_bottom mirror_out_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_out2_top out_low mirror mirror_out_mid vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmirror_out2_bottom mirror_out_mid mirror vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xcascode_bias ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ about 0.12 uA
-xcascode_diode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, so it sits one saturation voltage above the mirror
-xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 510 fF sets the loop crossover
+xcascode_diode_top ncas ncas cascode_diode vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ two l=15 units, so mirror_low stays above 0.2 V; l=20 bins fail the ss model check
+xcascode_diode_bottom cascode_diode ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc_gate gate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10   $ 206 fF sets the loop crossover
 cw_gate gate vss 3f
 
 * output stage
@@ -52,7 +79,7 @@ xc_pull gate pull_gate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, large 
 
 * Feedback is taken ahead of the isolation resistor, so the resistor and the 10 pF pin load give
 * the loop its zero and carry no current once the pin has settled.
-xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=14   $ 13 kOhm sets the loop zero, and 0.13 us with the pin load
+xr_isolation sense out vss sky130_fd_pr__res_high_po w=0.35 l=12   $ 12.9 kOhm at tt sets the loop zero, and 0.13 us with the pin load
 cw_out out vss 5f
 
 .ends hold_buffer
