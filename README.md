@@ -25,7 +25,7 @@ A pulse timer beside the discriminator raises long_pulse when disc stays high lo
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | in | input | analog | detector anode, charge of a hit flows in |
-| hold | output | analog | held peak, drives 10 pF (pad, trace and the microcontroller's sampling capacitor) |
+| hold | output | analog | held peak, drives a static 10 pF (pad and trace) |
 | vbl | input | analog | baseline reference, 0.65 V |
 | vth | input | analog | discriminator threshold, vbl + 20 mV (0.5 fC) |
 | ibias | input | analog | 1 uA bias current into the chip |

@@ -19,7 +19,7 @@ A second hit before re-arm sets pileup, so that the microcontroller can discard 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | in | input | analog | detector anode, charge of a hit flows in |
-| hold | output | analog | held peak, drives 10 pF (pad, trace and the microcontroller's sampling capacitor) |
+| hold | output | analog | held peak, drives a static 10 pF (pad and trace) |
 | vbl | input | analog | baseline reference, 0.65 V |
 | vth | input | analog | discriminator threshold, vbl + 20 mV (0.5 fC) |
 | ibias | input | analog | 1 uA bias current into the chip |
@@ -42,7 +42,7 @@ A second hit before re-arm sets pileup, so that the microcontroller can discard 
 | vth | vbl + 20 mV for a 0.5 fC threshold, through 1 kOhm with 100 nF |
 | clk | 10 MHz |
 | detector | 5 pF, 1 nA leakage, anode on in, cathode at vdd |
-| hold load | 10 pF |
+| hold load | 10 pF, static |
 | ready and pileup loads | 5 pF each |
 | rst_n after power-up | low for at least 1 ms |
 | input charge | 0.75 to 16 fC for the specified figures |
@@ -150,6 +150,7 @@ The gain is specified at 5 pF. It falls with the detector's capacitance because 
 
 - The shaper is active RC, where the specification names a CR-RC2 gm-C shaper. Three gm-C shapers were built and missed rows: the first two the ENC (424 to 562 e-), the third the shot-noise check at ss_cold and ff_hot and the peaking time at ss_cold, with 12 to 62% more trigger noise. The record is the attempts document "gm-C shaper".
 - The ENC misses the 300 e- stretch figure at tt and ff_hot.
+- The held-peak figures are for a static load. A sampling capacitor switched onto hold is charged through the buffer's 13 kOhm isolation resistor, and a discharged 5 pF one through 1 kOhm is far from settled after 0.5 us, so the ADC must sample long enough for the pin to settle.
 - The held peak's margin is thin: 0.9 mV at tt and 1.2 mV at ff_hot in 20 mismatch samples, which estimate the sigma only to about 16%.
 - The charge amplifier's reset resistor (2 MOhm of res_high_po) sets about 0.4 of the reset's resistance, and the sensing PMOS sets the rest.
 - Only peak_core is drawn and extracted. The other blocks carry estimated wire loads.
