@@ -40,7 +40,7 @@ chold hold 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 42u 0 10n
+tran 5n 42u 0 20n
 wrdata peak.txt v(sh_out) v(hold) v(vth) v(inj_source)
 .endc
 .end
