@@ -34,8 +34,8 @@ xcascode_hold1 mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16
 xcascode_hold2 mirror ib fold_hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascode_in1 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascode_in2 gate ib fold_in vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* wide-swing mirror, two units a side; the w=4 cascodes keep 0.14 V across the l=3 units, and
-* longer units put the mirror pole under the 3 uA crossover
+* wide-swing mirror, two units a side; the w=4 cascodes keep 0.14 V across the l=3 units, whose
+* length trades the mirror's offset against phase at the 3 uA point
 xmirror_cascode_hold1 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_cascode_hold2 mirror ncas mirror_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirror_cascode_out1 gate ncas out_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -39,65 +39,60 @@ A pulse timer beside the discriminator raises long_pulse when disc stays high lo
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 9f56f28, in a fresh clone with an empty HOME. Every bench that instantiates peak_core simulates it from its extracted layout (Magic, capacitance only), and every other block from its schematic. In the table, "extracted core" marks such a figure, "schematic" a figure with no peak_core in its circuit, and "model" a figure of the Verilog-A model, whose parameters that run extracted from block simulations with peak_core extracted. `signoff/nespeak.toml` and `signoff/peak_core.toml` both ended `SIGNOFF PASS`. The only open item, `shaper_gm_c` in `signoff/pending`, is the specification's gm-C shaper, which three recorded attempts missed. The stretch row enc_stretch is missed at tt and ff_hot.
+Every figure below comes from one run of `.ci/run` (which calls `make check`, and so `signoff run` on `signoff/nespeak.toml` and `signoff/peak_core.toml`) on commit 12a2b1f, in a fresh clone with an empty HOME. Every bench that instantiates peak_core simulates it from its extracted layout (Magic, capacitance only), and every other block from its schematic. In the table, "extracted core" marks such a figure, "schematic" a figure with no peak_core in its circuit, and "model" a figure of the Verilog-A model, whose parameters that run extracted from block simulations with peak_core extracted. `signoff/nespeak.toml` ended `SIGNOFF OPEN`, open only on the four rows marked unmet, which stand in `signoff/pending` with their recorded attempts, and `signoff/peak_core.toml` ended `SIGNOFF PASS`. The other item of `signoff/pending`, `shaper_gm_c`, is the specification's gm-C shaper, which three recorded attempts missed. The stretch row enc_stretch is missed at tt and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
 | enc (e- rms) | at most 450 | 323.6 | 298.5 | 374.5 | extracted core |
 | enc_stretch (e- rms), stretch | at most 300 | 323.6 | 298.5 | 374.5 | extracted core, missed at tt and ff_hot |
-| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.19, 39.02, 39.09 | 35.35, 35.25, 35.12 | 43.55, 43.50, 43.58 | extracted core |
-| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -9.1 to 19.1 | -16.6 to 16.0 | -2.4 to 18.8 | extracted core |
-| droop, bleed off (mV in 20 us) | -2 to 2 |  |  | -0.37 | extracted core |
-| bleed, bleed on (mV in 20 us) | at most 0 |  |  | -7.63 | extracted core |
-| function_typical, function (mV) | 524 to 756 | 627.0 | 559.5 | 702.2 | extracted core |
+| gain at 1, 4, 16 fC (mV/fC) | 34 to 46 | 39.19, 39.02, 39.09 | 35.35, 35.25, 35.13 | 43.55, 43.50, 43.58 | extracted core |
+| held_peak, mean and 3 sigma of 20 samples (mV) | -20 to 20 | -10.2 to 12.2 | -14.1 to 9.6 | -7.6 to 13.7 | extracted core |
+| droop, bleed off (mV in 20 us) | -2 to 2 |  |  | -0.33 | extracted core |
+| bleed, bleed on (mV in 20 us) | at most 0 |  |  | -7.91 | extracted core |
+| function_typical, function (mV) | 524 to 756 | 624.2 | 558.6 | 697.8 | extracted core |
 | ready_small (us) | at most 3 | 2.27 | 2.31 | 2.26 | extracted core |
 | ready_large (us) | at most 3 | 1.77 | 1.81 | 1.76 | extracted core |
 | clear (us) | at most 1 | 0.28 | 0.24 | 0.28 | extracted core |
 | idle_edges | at most 0 | 0 | 0 | 0 | extracted core |
-| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 9.6 | 7.9 | 7.7 | extracted core |
-| power (uW) | at most 140 | 94.8 |  |  | extracted core |
+| noise_trigger, mean less 3 sigma of 20 samples (mV) | at least 0 | 9.6 | 8.0 | 7.7 | extracted core |
+| power (uW) | at most 140 | 99.9 |  |  | extracted core |
 | stability_csa (deg) | at least 45 | 122.7 | 114.1 | 117.0 | schematic |
 | stability_shaper (deg) | at least 45 | 52.6 | 53.9 | 51.6 | schematic |
 | stability_baseline (deg) | at least 45 | 80.5 | 82.0 | 79.7 | schematic |
-| stability_peak (deg) | at least 45 | 61.2 | 61.5 | 53.7 | extracted core |
-| stability_buffer (deg) | at least 45 | 54.0 | 50.3 | 51.9 | schematic |
+| stability_peak (deg) | at least 45 | 61.1 | 55.5 | 55.4 | extracted core |
+| stability_buffer (deg) | at least 45 | 55.7 | 59.4 | 52.3 | schematic |
 | startup (ms) | at most 10 | 1.03 | 1.03 | 1.42 | extracted core |
-| model_agreement (ratio) | at most 1 | 0.28 | 0.19 | 0.54 | model against extracted core |
+| model_agreement (ratio) | at most 1 | 0.32 | 0.20 | 0.46 | model against extracted core |
 | baseline_shift (mV) | at most 20 | 5.17 | 5.76 | 4.30 | model |
-| linearity (% FS), stretch | at most 0.5 | 0.071 | 0.055 | 0.118 | model |
+| linearity (% FS), stretch | at most 0.5 | 0.050 | 0.024 | 0.078 | model |
 | logic_bench (failures) | at most 0 | 0 |  |  | RTL in d_cosim around the model |
 | logic_reset (outputs) | at most 0 | 0 |  |  | RTL in Icarus |
 | flow_setup, flow_hold (ns) | at least 0 | 6.766, 0.207 |  |  | routed, slow and fast Liberty, 5% derate |
 | flow_routing (violations) | at most 0 | 0 |  |  | routed |
-| held_small_after_large (mV), project row | -20 to 20 | 4.9 | 2.0 | 5.6 | extracted core |
+| held_small_after_large (mV), project row | -20 to 20 | 1.7 | -0.3 | 2.5 | extracted core |
 | ready_small_offset, vth raised by 6 mV (us), project row | at most 3 | 2.37 | 2.31 | 2.26 | extracted core |
 | shot_noise (ratio), project row | at least 1 | 3.13 | 2.93 | 3.27 | extracted core |
 | tail, 7 to 9.9 us after 0.8 to 16 fC (%), project row | -1 to 1 | 0.22 | 0.36 | 0.19 | extracted core |
 | startup_csa_out, startup_corr (mV), project rows | -5 to 5 | within 0.003 | within 0.001 | within 0.004 | extracted core |
-| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -3.11 to -1.48 | -3.68 to -2.51 | -2.09 to -0.60 | extracted core |
+| recovery, 0.75 and 4 fC after 16 fC, detector 4.5 to 5.5 pF (mV), project row | -20 to 20 | -2.26 to -1.10 | -2.97 to -2.37 | -1.15 to -0.51 | extracted core |
 | power_armed (V), project row | at least 1.6 | 1.8 |  |  | extracted core |
-| buffer_slew_rise, buffer_slew_fall (V/us), project rows | at least 1.5 | 2.44, 2.04 | 2.12, 1.94 | 2.78, 2.22 | schematic |
-| buffer_idle (uA), project row | at most 6 | 4.60 | 5.03 | 4.50 | schematic |
+| buffer_slew_rise, buffer_slew_fall (V/us), project rows | at least 1.5 | 2.92, 2.71 | 2.85, 2.66 | 3.14, 2.96 | schematic |
+| buffer_idle (uA), project row | at most 6 | 5.41 | 5.82 | 5.31 | schematic |
 | pileup_single, pileup_double, pileup_clear (flags), project rows | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 | extracted core |
 | logic_reset_values (errors), logic_reset_gates (outputs), project rows | 0, 0 | 0, 0 |  |  | RTL and gate netlist in Icarus |
-| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.075 | -0.063 | -0.097 | extracted core |
-
-The rows of the channel in its application were added after that run. Their figures come from the CI run of commit c3af108, whose netlists are those of commit 9f56f28, in a fresh clone with an empty HOME (395 s of wall time, 42 minutes 32 s of user time on 8 cores). `signoff/nespeak.toml` ended `SIGNOFF OPEN`, open only on the four rows marked unmet below, which stand in `signoff/pending` with their recorded attempts, and `signoff/peak_core.toml` ended `SIGNOFF PASS`. The rows of the table above that were compared with that run's values.csv (all but the flow, logic, pileup, buffer slew, start-up offset and core_droop rows) gave the same figures to the table's rounding.
-
-| Row | Limit | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| gain_detector, 2 and 10 pF against 5 pF (%), project row | -3 to 3 | +8.38, -11.78 | +4.98, -8.01 | +11.90, -15.27 | extracted core, unmet |
+| core_droop, peak_core alone (mV in 20 us), project row | -2 to 2 | -0.041 | -0.029 | -0.069 | extracted core |
+| gain_detector, 2 and 10 pF against 5 pF (%), project row | -3 to 3 | +8.39, -11.78 | +4.98, -8.01 | +11.90, -15.27 | extracted core, unmet |
 | stability_csa_detector, 2, 5 and 10 pF (deg), project row | at least 45 | 99.3, 122.7, 86.3 | 104.9, 114.1, 83.4 | 95.4, 117.0, 88.7 | schematic |
 | supply_gain, vdd to sh_out, 1 kHz to 10 MHz (dB), project row | at most 0 | 25.87 | 25.48 | 26.45 | extracted core, unmet |
 | supply_edges, 10 mV steps while armed (edges), project row | at most 0 | 1 | 1 | 1 | extracted core, unmet |
 | supply_hold, 10 mV steps while held (mV), project row | -1 to 1 | no value | no value | no value | extracted core, unmet: the false ready comes first |
 | supply_baseline, 1 ms after a 10 mV step (mV), project row | -2 to 2 | 1.07 | 0.44 | 0.89 | extracted core |
 
-The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 23,158 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 500 s of wall time and 54 minutes 32 s of user time on 8 cores. The CI run of commit 2750959, which changed only the documents, the plot script and where the extraction takes the peak bench's timing, gave the same figures in every row (values.csv compared) in 451 s of wall time and 49 minutes 38 s of user time. The benches' own runs (from their run folders) took about 52 CPU-minutes, of which the peak bench took 13.1 (60 runs), recovery 10.2 (18 runs), trigger 7.7 (60 runs), the model bench 2.9, linearity 2.8, power 2.5, the flow 2.1, rate 2.1 and channel 1.9, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
+The planted faults were all caught: the half-size csa feedback capacitor by model_agreement and the pileup flag kept through re-arm by logic_bench (`signoff/nespeak.toml`), and the missing gate contacts by LVS and the bleed switched by the wrong phase by core_droop (`signoff/peak_core.toml`). The drawn peak_core is 26,487 um2, and the sequencer routed by the flow is 3,425 um2 with 103 cells (1,131 um2 of cells, fill and tap cells excluded). That CI run took 545 s of wall time and 61 minutes 21 s of user time on 8 cores. The benches' own runs (from their run folders) took about 57 CPU-minutes, of which recovery took 11.0 (18 runs), the peak bench 10.9 (60 runs), trigger 9.3 (60 runs), linearity 3.2, the model bench 3.1, power 2.9, channel 2.6, rate 2.5, the flow 1.9 and pileup 1.7, and every other bench less than 1.5 minutes. The crossings of supply, temperature and passives are in the document "Crossings" in `doc/`, and the datasheet in `doc/`.
 
 ## Layout
 
-peak_core (the peak-tracking OTA, the charging device, the hold capacitor, the switched bleed and the reset switch) is drawn by `layout/peak_core.py`, a klayout.db script that takes sizes and nets from `spice/peak_core.spice` and writes `build/layout/peak_core.gds`. The nmos row lies below a wiring channel and the pmos row above it. The OTA's input pair, its folded sources and its mirror are placed as ABBA with a dummy at each end, and its cascodes as ABBA. The bleed stack and its replica are interdigitated. The reset switch and the bleed stack with its replica sit inside a p-tap ring above the hold capacitor, and the charging device inside an n-tap ring. The other blocks are simulated from their schematics with estimated wire loads.
+peak_core (the peak-tracking OTA, the charging device, the hold capacitor, the switched bleed and the reset switch) is drawn by `layout/peak_core.py`, a klayout.db script that takes sizes and nets from `spice/peak_core.spice` and writes `build/layout/peak_core.gds`. The nmos row lies below a wiring channel and the pmos row above it. The OTA's input pair and its mirror are placed as ABBA with a dummy at each end, its folded sources as ABBABAAB with a dummy at each end, its tail on both sides of the bias sink, and its cascodes as ABBA. The bleed stack and its replica are interdigitated. The reset switch and the bleed stack with its replica sit inside a p-tap ring above the hold capacitor, and the charging device inside an n-tap ring. The other blocks are simulated from their schematics with estimated wire loads.
 
 ![peak_core layout](doc/peak_core.png)
 
@@ -121,11 +116,11 @@ Each block's shortest bench at the crossings of supply, temperature and passives
 
     make crossings
 
-held_peak at ff_hot on 200 fixed-seed mismatch samples (the row held_peak_200 of `benches/mismatch.toml`, which includes `signoff/nespeak.toml`), outside CI because it takes about 45 CPU-minutes (`JOBS=` sets the parallel runs, 2 by default):
+held_peak at ff_hot on 200 fixed-seed mismatch samples (the row held_peak_200 of `benches/mismatch.toml`, which includes `signoff/nespeak.toml`), outside CI because it takes about 35 CPU-minutes (`JOBS=` sets the parallel runs, 2 by default):
 
     make mismatch
 
-Its run on the netlists of commit 85461cd missed the row: 20.39 mV (mean 7.61 mV, sigma 4.26 mV, limit 20 mV), where the first 20 of the same samples give the 18.83 mV of held_peak.
+Its run on commit 12a2b1f met the row: -8.22 to 13.13 mV (mean 2.45 mV, sigma 3.56 mV, limit 20 mV), in 6 min 9 s of wall time and 35 min 40 s of user time with `JOBS=6` on 8 cores. On the netlists of commit 85461cd, before the peak detector's overshoot and offsets were cut, it had missed the row at 20.39 mV.
 
 The datasheet's curves, from the run folder that `make check` leaves (`RUN=` names another folder):
 

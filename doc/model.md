@@ -71,7 +71,7 @@ The blocks are simulated as in the channel, fed by the bias block from a 1 uA re
 
 The shaper is fitted at charges other than the five that the model bench compares, and its fit weighs each hit by the inverse of its height, so that small hits fit as well as large ones. The peak detector's dynamics are fitted to its hold voltage from the last fifth of each pulse's rise to its read, and `peak_offset` and `peak_gain` are then fitted to the held values alone, each weighed by what the comparison allows it (3 % or 2 mV). A fit that does not converge or leaves more than its limit of rms error stops the bench.
 
-The values below are those that the model bench extracted at tt in the CI run on commit 9f56f28.
+The values below are those that the model bench extracted at tt in the CI run on commit 12a2b1f.
 
 | Parameter | Meaning | Extracted from | tt |
 |---|---|---|---|
@@ -93,14 +93,14 @@ The values below are those that the model bench extracted at tt in the CI run on
 | holder_gm_fast, holder_clip_fast | the same in fast mode | holder sweep, fast high | 574 nS, 103 nA |
 | holder_cap | corr capacitance | holder ac | 20.1 pF |
 | holder_offset | input offset | holder sweep | -3.87 mV |
-| peak_offset, peak_gain | held error at the read, as offset and gain | peak, held values | -0.30 mV, 1.0021 |
-| peak_gm, peak_width, peak_tau, peak_current_max | follower dynamics | peak, hold voltage near each peak | 503 uS, 1.45 mV, 10 ns, 2.78 uA |
-| hold_cap | hold node capacitance | peak, slope under the test current | 2.22 pF |
-| bleed_current | bleed | peak, droop after the last read | 0.159 nA |
-| reset_conductance | reset switch | peak, time to 10 % of the first reset | 97 uS |
-| buffer_offset | buffer offset | peak, pin less hold node at the read of the two smallest pulses | -1.55 mV |
-| buffer_tau, buffer_slew | buffer bandwidth and slew | peak, pin over the reset edges | 36 ns, 2.33 V/us |
-| buffer_resistance | output resistance | buffer | 14.9 kOhm |
+| peak_offset, peak_gain | held error at the read, as offset and gain | peak, held values | 1.33 mV, 1.0003 |
+| peak_gm, peak_width, peak_tau, peak_current_max | follower dynamics | peak, hold voltage near each peak | 587 uS, 0.93 mV, 10 ns, 3.17 uA |
+| hold_cap | hold node capacitance | peak, slope under the test current | 2.23 pF |
+| bleed_current | bleed | peak, droop after the last read | 0.193 nA |
+| reset_conductance | reset switch | peak, time to 10 % of the first reset | 102 uS |
+| buffer_offset | buffer offset | peak, pin less hold node at the read of the two smallest pulses | -1.48 mV |
+| buffer_tau, buffer_slew | buffer bandwidth and slew | peak, pin over the reset edges | 20 ns, 3.30 V/us |
+| buffer_resistance | output resistance | buffer | 12.9 kOhm |
 | disc_offset | trip point less vth | discriminator sweep | -0.025 mV |
 | disc_tau | lag | discriminator steps | 68 ns |
 | disc_width | tanh width, at most the sweep step of 0.05 mV | discriminator sweep | 0.05 mV |
@@ -119,15 +119,15 @@ A held amplitude is the hold pin 1.4 us after sh_out crosses vth (as the peak be
 
 ## Results
 
-Each figure is from the CI run on commit 9f56f28, with peak_core from its extracted layout in the model bench's transistor channel.
+Each figure is from the CI run on commit 12a2b1f, with peak_core from its extracted layout in the model bench's transistor channel.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model.error_ratio | at most 1 | 0.277 | 0.192 | 0.538 |
+| model.error_ratio | at most 1 | 0.323 | 0.196 | 0.460 |
 | rate.baseline_shift_mv | at most 20 | 5.17 | 5.76 | 4.30 |
-| linearity.nonlinearity_pct (stretch) | at most 0.5 | 0.071 | 0.055 | 0.118 |
+| linearity.nonlinearity_pct (stretch) | at most 0.5 | 0.050 | 0.024 | 0.078 |
 
-The worst model errors were -2.64 mV at 8 fC (tt), -1.63 mV at 8 fC (ss_cold) and +5.67 mV at 16 fC (ff_hot), which is 0.54 of its 3% allowance. The baseline holder's loop time constant was 0.54, 0.63 and 0.49 ms.
+The worst model errors were -3.04 mV at 8 fC (tt), -1.48 mV at 8 fC (ss_cold) and +1.21 mV at 2 fC (ff_hot), which is 0.46 of its 2.6 mV allowance. The baseline holder's loop time constant was 0.54, 0.63 and 0.49 ms.
 
 The baseline shift is well below the 14 mV (linear) and 10 mV (clipped) first estimated for the holder, which assumed a larger pulse area. The linear shift is the rate times the pulse area, 20k/s times about 0.41 uVs at 8 fC, about 8 mV at tt. The holder clips at 9.3 nA, about 0.17 V of error, so during each pulse it removes only its clip current, which brings the shift to 5 mV. Because the holder clips, a circuit slip that enlarges the pulse moves the shift little. A half-size csa feedback capacitor (the planted fault below) even lowers it, to 1.90 mV at tt on commit 612e971, because the pole-zero network no longer matches the reset and its undershoot takes area back.
 
@@ -135,4 +135,4 @@ The baseline shift is well below the 14 mV (linear) and 10 mV (clipped) first es
 
 `tests/faults/csa_feedback_half.patch` draws the csa feedback capacitor as a 6.2 um square instead of 9 um. The extracted charge gain nearly doubles, and the 16 fC hit swings sh_out by 0.9 to 1.2 V, beyond the hits and pulses that the fits saw. In a patched copy, the model bench gave an error ratio of 2.21 at tt on commit a1a46b0, and 1.92 at ss_cold and 1.39 at ff_hot on commit 612e971, whose extraction differs only in the discriminator's sweep. The fault is listed with `fails = "spec:model_agreement"`. The rate bench on the same patched copy gave 1.90 mV at tt (commit 612e971), so the baseline shift row does not catch it.
 
-With the reset resistor in the csa, a patched copy of commit 09a96fd gave error ratios of 2.12 at tt and from 1.02 upward at ss_cold and ff_hot (`signoff sim signoff/nespeak.toml model --corner tt,ss_cold,ff_hot`), and the CI run on commit 9f56f28 reported the fault caught. The catch rests on the model's fitted range, which the slip leaves, more than on a figure moving past its limit, and its thinnest corner is 2% over the limit.
+With the reset resistor in the csa, a patched copy of commit 09a96fd gave error ratios of 2.12 at tt and from 1.02 upward at ss_cold and ff_hot (`signoff sim signoff/nespeak.toml model --corner tt,ss_cold,ff_hot`), and the CI run on commit 12a2b1f reported the fault caught with error ratios of 1.62, 2.78 and 2.37 at tt, ss_cold and ff_hot. The catch rests on the model's fitted range, which the slip leaves, more than on a figure moving past its limit.

@@ -80,4 +80,4 @@ The spread came from both otas. In copies of the extracted run each transistor's
 
 On the landed currents, longer mirror units cost more phase than the loop had: w=2 l=4 gave 44.7 deg and w=1 l=15 25.0 deg at 3 uA at ff_hot, against 53.7 deg (stability bench on copies). Doubling the ota current with w=4 source devices in place of two w=2 units gave 1.7 uA a side instead of 2 uA at ff_hot, because a wider device does not copy the w=2 bias top. After a 16 fC hit the hold side of the pair then took the whole 1.5 uA tail, fold_hold fell to 0.7 V and hold_int dropped 4.5 mV before the read. In hold_buffer a 48 um pair cut stability_peak by 4.5 to 6.4 deg, because at the peak loop's crossover the buffer no longer bootstraps the pair's gate, and mirror stacks whose pole sat just under the buffer's crossover left it 25 to 35 deg.
 
-peak_core's tail is now twelve units of the bias sink (about 1.4 uA) against four source units a side (2 uA), which doubles the pair's gm while the mirror current grows by half. The mirror units are l=3, xc_gate is sized with the extracted wiring counted (150 fF), the gate load is 0.1 uA, its mirror w=0.84 l=4, and the zero resistor 32 kOhm. hold_buffer's sources and tail reference are stacks of three w=11.25 l=15 units, its tail follows one whole source unit, its mirror is made of l=30 stacks with its pole well under the crossover, and its pair is 28 and 29.1 um. Without mismatch the error is -0.75 to 1.38 mV at tt, -3.73 to -0.79 mV at ss_cold and 0.63 to 3.21 mV at ff_hot, and 20 samples give a sigma of 2.5 to 2.9 mV per charge. `make mismatch` then gave held_peak_200 at 13.10 mV (mean 2.41 mV, sigma 3.56 mV), and the same 200 samples run at the other two corners (`signoff sim benches/mismatch.toml peak --corner tt,ss_cold --samples 200`) gave -10.31 to 11.29 mV at tt and -13.83 to 7.66 mV at ss_cold.
+peak_core's tail is now twelve units of the bias sink (about 1.4 uA) against four source units a side (2 uA), which doubles the pair's gm while the mirror current grows by half. The mirror units are l=3, xc_gate is sized with the extracted wiring counted (150 fF), the gate load is 0.1 uA, its mirror w=0.84 l=4, and the zero resistor 32 kOhm. hold_buffer's sources and tail reference are stacks of three w=11.25 l=15 units, its tail follows one whole source unit, its mirror is made of l=30 stacks with its pole well under the crossover, and its pair is 28 and 29.1 um. On commit 6c92bb7 the error without mismatch was -0.75 to 1.38 mV at tt, -3.73 to -0.79 mV at ss_cold and 0.63 to 3.21 mV at ff_hot, 20 samples gave a sigma of 2.5 to 2.9 mV per charge, and `make mismatch` gave held_peak_200 at 13.10 mV (mean 2.41 mV, sigma 3.56 mV). The same 200 samples run at the other two corners (`signoff sim benches/mismatch.toml peak --corner tt,ss_cold --samples 200`) gave -10.31 to 11.29 mV at tt and -13.83 to 7.66 mV at ss_cold. With the peak bench at a 20 ns largest step (commit 12a2b1f), `make mismatch` gave 13.13 mV.
